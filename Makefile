@@ -1,0 +1,79 @@
+# ---------------------------------------------------------------------------
+# Makefile    build, benches and tests of tayra-duty
+# ---------------------------------------------------------------------------
+
+PDK        := ihp-sg13g2
+KIT        := $(PDK_ROOT)/$(PDK)
+XSCHEMRC   := $(KIT)/libs.tech/xschem/xschemrc
+BUILD      := build
+CELLS      := tayra_bias tayra_bjt tayra_capbank tayra_switches tayra_comparator tayra_ls
+CORNERS    := tt ss ff
+
+NETLISTS   := $(CELLS:%=$(BUILD)/xschem/%.spice)
+HEADERS    := $(CORNERS:%=$(BUILD)/kit/%.spice)
+
+export PDK
+
+.PHONY: all netlists kit ctrl blocks test signoff clean
+all: netlists kit ctrl
+
+# ---------------------------------------------------------------------------
+# Leaf cells, netlisted from their schematics
+# ---------------------------------------------------------------------------
+
+netlists: $(NETLISTS)
+
+# xschem needs a ~/.xschem folder, and runs started together need undo in memory
+$(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p $(@D) $(HOME)/.xschem
+	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory; set netlist_dir $(abspath $(@D))' $*.sch >/dev/null
+	@test -s $@ || { echo "netlist of $* not written" >&2; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit" >&2; exit 1; }
+
+# ---------------------------------------------------------------------------
+# Conversion control for d_cosim
+# ---------------------------------------------------------------------------
+
+RTL      := rtl/tayra_ctrl.sv rtl/tayra_ctrl_cosim.sv
+COSIM    := $(BUILD)/ctrl/tayra_ctrl_cosim.so
+
+ctrl: $(COSIM)
+
+# vlnggen names the library after its one .v source, so the RTL is joined
+# into one file first; Verilator reads it as SystemVerilog.
+$(COSIM): $(RTL)
+	@rm -rf $(@D) && mkdir -p $(@D)
+	cat $(RTL) > $(@D)/tayra_ctrl_cosim.v
+	cd $(@D) && ngspice vlnggen tayra_ctrl_cosim.v < /dev/null > vlnggen.log 2>&1
+	@test -s $@ || { tail -20 $(@D)/vlnggen.log >&2; echo "d_cosim library not built" >&2; exit 1; }
+
+# ---------------------------------------------------------------------------
+# Kit headers for the block testbenches (signoff brings its own)
+# ---------------------------------------------------------------------------
+
+kit: $(HEADERS) $(BUILD)/kit/.spiceinit
+
+$(BUILD)/kit/.spiceinit: $(KIT)/libs.tech/ngspice/.spiceinit
+	@mkdir -p $(@D)
+	cp $< $@
+
+$(BUILD)/kit/%.spice: scripts/kit_header.sh
+	@mkdir -p $(@D)
+	sh scripts/kit_header.sh $* > $@
+
+# ---------------------------------------------------------------------------
+# Block testbenches, one run folder each
+# ---------------------------------------------------------------------------
+
+BLOCK_BENCHES := $(wildcard benches/blocks/*.sp)
+blocks: netlists kit
+	@for deck in $(BLOCK_BENCHES); do \
+	  name=$$(basename $$deck .sp); dir=$(BUILD)/blocks/$$name; \
+	  mkdir -p $$dir && cp $(BUILD)/kit/.spiceinit $$dir/ && \
+	  (cd $$dir && ngspice -b $(abspath $$deck) > run.log 2>&1) || { echo "$$name failed"; tail -20 $$dir/run.log; exit 1; }; \
+	  grep -E '^[a-z_0-9]+ = ' $$dir/run.log | sed "s/^/$$name: /"; \
+	done
+
+clean:
+	rm -rf $(BUILD)
