@@ -14,7 +14,7 @@ HEADERS    := $(CORNERS:%=$(BUILD)/kit/%.spice)
 
 export PDK
 
-.PHONY: all netlists kit ctrl blocks test signoff clean
+.PHONY: all netlists kit ctrl blocks test check conversion clean
 all: netlists kit ctrl
 
 # ---------------------------------------------------------------------------
@@ -74,6 +74,21 @@ blocks: netlists kit
 	  (cd $$dir && ngspice -b $(abspath $$deck) > run.log 2>&1) || { echo "$$name failed"; tail -20 $$dir/run.log; exit 1; }; \
 	  grep -E '^[a-z_0-9]+ = ' $$dir/run.log | sed "s/^/$$name: /"; \
 	done
+
+# ---------------------------------------------------------------------------
+# Tests and sign-off
+# ---------------------------------------------------------------------------
+
+test:
+	python3 -m pytest -q tests
+
+# pytest, then signoff on every configuration, then the open items
+check: all
+	bash scripts/check.sh
+
+# one typical-corner conversion: duty, word and reading
+conversion: all
+	signoff sim signoff/tayra.toml conversion --corner tt --at temp=27
 
 clean:
 	rm -rf $(BUILD)

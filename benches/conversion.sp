@@ -10,19 +10,33 @@ tayra-duty conversion, whole sensor with its logic, hold and two pairs
 * Supplies, clock, reset and enable
 * ---------------------------------------------------------------------------
 
-VBAT     BAT      0        {vdd}
+* Both rails ramp from zero, because the npn13G2 units have no operating
+* point at zero current; the run starts from uic.
+
+VBAT     BAT      0        PWL(0 0 10u {vdd})
 RBAT     BAT      VDDA     10
 CBAT     VDDA     0        100p
-VLOGIC   LOGIC    0        {vddl}
+VLOGIC   LOGIC    0        PWL(0 0 5u {vddl})
 RLOGIC   LOGIC    VDDL     10
 CLOGIC   VDDL     0        100p
 
-VCLOCK   CLOCK_S  0        PULSE(0 {vddl} 0 1n 1n 61.5n 125n)
-RCLOCK   CLOCK_S  CLOCK    50
-CCLOCK   CLOCK    0        20f
-VRESET   RESET_S  0        PWL(0 0 1u 0 1.002u {vddl})
+* The 8 MHz clock reaches only the logic, so it is made in the digital
+* domain. An analog clock source forces every edge into the analog solver:
+* 22,106 time points against 199 in 100 us of a test run.
+* The clock is held off while the rails ramp: a d_cosim event in the first
+* nanoseconds of the ramp aborted ngspice.
+VCONTROL CONTROL  0        1
+ACLOCK   CONTROL  CLOCK_FREE clock_8mhz
+.model clock_8mhz d_osc(cntl_array=[0 1] freq_array=[8e6 8e6] duty_cycle=0.5
++        init_phase=0 rise_delay=1n fall_delay=1n)
+VGATE    GATE_S   0        PWL(0 0 11u 0 11.002u 1)
+AGATE    [GATE_S] [CLOCK_ON] gate_bridge
+.model gate_bridge adc_bridge(in_low=0.3 in_high=0.7)
+ACLOCKON [CLOCK_FREE CLOCK_ON] CLOCK clock_gate
+.model clock_gate d_and(rise_delay=1n fall_delay=1n)
+VRESET   RESET_S  0        PWL(0 0 12u 0 12.002u {vddl})
 RRESET   RESET_S  RESET_N  1k
-VENABLE  ENABLE_S 0        PWL(0 0 2u 0 2.002u {vddl})
+VENABLE  ENABLE_S 0        PWL(0 0 15u 0 15.002u {vddl})
 RENABLE  ENABLE_S ENABLE   1k
 
 * ---------------------------------------------------------------------------
@@ -44,9 +58,13 @@ CLATE    VALID_LATE 0      1p
 
 .control
   set num_threads=1
+
+  * With XSPICE devices present ngspice drops trtol to 1, which tripled the
+  * step count of a test run; this keeps the analog default.
+  set xtrtol=7
   save v(xsensor.s1_h) v(xsensor.s2_h) v(cmp) v(valid) v(word) v(xsensor.vbe2) v(valid_late)
   stop when v(valid_late) > 0.6
-  tran 20n 1.2m
+  tran 100n 1.2m 0 1u uic
 
   let s1    = v(xsensor.s1_h)
   let s2    = v(xsensor.s2_h)

@@ -3,10 +3,6 @@ tayra_bias start-up with its real loads, VDDA ramp and EN edges
 * startup.sp    bias start-up from a VDDA ramp and EN edges
 * ---------------------------------------------------------------------------
 
-* VBIC at near-zero current stalls the gear step while VDDA ramps, so the
-* charge tolerance is tightened
-.option chgtol=1e-16
-
 VSS    VSS    0      0
 
 * ---------------------------------------------------------------------------

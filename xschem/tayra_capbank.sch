@@ -24,8 +24,8 @@ spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=VC1}
 C {lab_pin.sym} 0 30 0 1 {name=l2 lab=VSS}
 T {bottom plate on VSS} 30 40 0 0 0.2 0.2 {}
-T {C2, N2 units on V_BE2 (N2 = 75, alpha = N2/8)} 200 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 240 0 0 0 {name=C2[74:0]
+T {C2, N2 units on V_BE2 (N2 = 74 from the two-point trim residual, alpha = N2/8)} 200 -120 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 240 0 0 0 {name=C2[73:0]
 model=cap_cmim
 w=28.81e-6
 l=28.81e-6
@@ -44,7 +44,7 @@ spiceprefix=X}
 C {lab_pin.sym} 640 -30 0 1 {name=l5 lab=VSS}
 C {lab_pin.sym} 640 30 0 1 {name=l6 lab=VSS}
 T {ring around the 10 x 9 core} 670 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=CF[6:0]
+C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=CF[7:0]
 model=cap_cmim
 w=28.81e-6
 l=28.81e-6

@@ -16,7 +16,7 @@ VSS   VSS   0     0
 
 * VBIC at near-zero current stalls the gear step during the supply ramp, so the
 * charge tolerance is tightened
-.option chgtol=1e-16
+.option maxord=1
 
 * bias, EN high
 XBIAS VDDA VSS VDDA PB PC  tayra_bias
@@ -66,7 +66,7 @@ VISK  ISK   0     0.8
     let sense_drop_uv = (vbe1 - vunit)*1e6
     let q2_drop_uv = (vbe2 - vunit0)*1e6
     let is_na = is*1e9
-    let ka_na = -ika*1e9
+    let ka_na = ika*1e9
     let isk_na = isk*1e9
     let vov = abs(vgs) - abs(vth)
     echo "temp_c = $tc"
@@ -79,7 +79,6 @@ VISK  ISK   0     0.8
     echo "sense_drop_uv = $&sense_drop_uv"
     echo "q2_drop_uv = $&q2_drop_uv"
     echo "mirror_vov_v = $&vov"
-    print vgs vth vdss vds
   end
 .endc
 .end

@@ -148,6 +148,17 @@ def word_errors(found_pairs: list[Pair], found_words: list[Word],
     return errors
 
 
+def vbe2_figures(table: Table, found: list[Conversion], column: str) -> tuple[float, float]:
+    """Lowest V_BE2 from the first conversion on, and its largest change
+    across a C2 phase, in which Q2 carries the full current through C2."""
+    time, values = table.time, table.column(column)
+    start = found[0].start_c1
+    lowest = min(value for when, value in zip(time, values) if when >= start)
+    drift = max(abs(value_at(time, values, conversion.end_c2) - value_at(time, values, conversion.start_c2))
+                for conversion in found)
+    return lowest, drift
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(description="Pair duties and word error of a conversion run.")
     parser.add_argument("table", type=Path, help="wrdata table of the run")
@@ -156,16 +167,20 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--cmp", default="cmp")
     parser.add_argument("--valid", default="valid")
     parser.add_argument("--word", default="word")
+    parser.add_argument("--vbe2", default=None, help="V_BE2 column, for its figures")
     parser.add_argument("--clock-hz", type=float, default=CLOCK_HZ)
     arguments = parser.parse_args(argv)
 
     try:
         table = read_table(arguments.table)
-        found_pairs = pairs(conversions(table, arguments.s1, arguments.s2, arguments.cmp))
+        found = conversions(table, arguments.s1, arguments.s2, arguments.cmp)
+        found_pairs = pairs(found)
         if len(found_pairs) < 2:
             raise EdgeError(f"{len(found_pairs)} complete pairs, at least two are needed")
         found_words = words(table, arguments.valid, arguments.word)
         errors = word_errors(found_pairs, found_words, arguments.clock_hz)
+        if arguments.vbe2:
+            vbe2_lowest, vbe2_drift = vbe2_figures(table, found, arguments.vbe2)
     except EdgeError as error:
         print(f"conversion: {error}", file=sys.stderr)
         return 1
@@ -175,9 +190,15 @@ def main(argv: list[str] | None = None) -> int:
         print(f"pair{number}_t_dvbe_us = {pair.t_dvbe * 1e6 / 2:.4f}")
         print(f"pair{number}_duty = {pair.duty:.6f}")
     print(f"pair_step = {found_pairs[1].duty - found_pairs[0].duty:.3e}")
+    if arguments.vbe2:
+        print(f"vbe2_lowest_v = {vbe2_lowest:.4f}")
+        print(f"vbe2_drift_uv = {vbe2_drift * 1e6:.2f}")
     for word in found_words:
         print(f"word = {word.duty:.6f}")
+    from tayra.reading import untrimmed_c
+
     print(f"duty = {found_pairs[-1].duty:.6f}")
+    print(f"reading_c = {untrimmed_c(found_pairs[-1].duty):.3f}")
     print(f"word_error_counts = {abs(worst(errors)):.4f}")
     return 0
 
