@@ -58,10 +58,6 @@ CLATE    VALID_LATE 0      1p
 
 .control
   set num_threads=1
-
-  * With XSPICE devices present ngspice drops trtol to 1, which tripled the
-  * step count of a test run; this keeps the analog default.
-  set xtrtol=7
   save v(xsensor.s1_h) v(xsensor.s2_h) v(cmp) v(valid) v(word) v(xsensor.vbe2) v(valid_late)
   stop when v(valid_late) > 0.6
   tran 100n 1.2m 0 1u uic

@@ -54,10 +54,6 @@ XSENSOR  VDDA VDDL 0 EN S1 S2 ST2 ST1 ST0 KA MUX CHOP
 
 .control
   set num_threads=1
-
-  * With XSPICE devices present ngspice drops trtol to 1, which tripled the
-  * step count of a test run; this keeps the analog default.
-  set xtrtol=7
   save v(xsensor.s1_h) i(vbat)
   tran 100n 420u 0 1u uic
 

@@ -27,6 +27,21 @@ CHARGE_C2 = 77e-6               # 1.25 x 62 us
 EDGE = 2e-9
 UNITS = 9
 
+# one conversion: levels set, then how long they hold
+STEPS = [
+    ({"MUX": 0}, RESET),                                # Phi1
+    ({"KA": 1, "ST0": 1}, CLOCK),                       # S3 breaks from V_BE2
+    ({"ST1": 1}, CLOCK),                                # and makes to V_C1
+    ({"S1": 1}, CHARGE_C1),                             # Phi2
+    ({"ST1": 0}, CLOCK),                                # S3 breaks from V_C1
+    ({"ST0": 0, "S1": 0, "KA": 0, "MUX": 1}, SAMPLE),   # Phi3, S1 closes after
+    ({"ST2": 1}, CLOCK),                                # S3 makes to V_C2
+    ({"ST0": 1}, CLOCK),                                # before it breaks
+    ({"S2": 1}, CHARGE_C2),                             # Phi4
+    ({"S2": 0}, CLOCK),                                 # S2 closes first
+    ({"ST0": 0, "ST2": 0, "MUX": 0}, CLOCK),            # then S3 to V_BE2
+]
+
 # tayra_analog inputs; S1, S2 and ST0 are active low there
 CHANNELS = ["EN", "S1", "S2", "ST2", "ST1", "ST0", "KA", "MUX", "CHOP"] + \
            [f"SEL{unit}" for unit in range(8, -1, -1)]
@@ -52,32 +67,10 @@ def sequence(pairs: int, rotate: bool) -> tuple[dict[str, list[tuple[float, int]
         for conversion in range(2):
             # Phi1
             set_level(time, **{f"SEL{k}": int(k == unit) for k in range(UNITS)})
-            set_level(time, CHOP=conversion, MUX=0)
-            time += RESET
-            # into Phi2: S3 breaks from V_BE2, makes to V_C1, then S1 opens
-            set_level(time, KA=1, ST0=1)
-            time += CLOCK
-            set_level(time, ST1=1)
-            time += CLOCK
-            set_level(time, S1=1)
-            time += CHARGE_C1
-            # into Phi3: S3 breaks from V_C1, then S1 closes and S3 takes V_BE2
-            set_level(time, ST1=0)
-            time += CLOCK
-            set_level(time, ST0=0, S1=0, KA=0, MUX=1)
-            time += SAMPLE
-            # into Phi4: S3 makes to V_C2 before it breaks from V_BE2
-            set_level(time, ST2=1)
-            time += CLOCK
-            set_level(time, ST0=1)
-            time += CLOCK
-            set_level(time, S2=1)
-            time += CHARGE_C2
-            # back to Phi1: S2 closes, then S3 returns to V_BE2
-            set_level(time, S2=0)
-            time += CLOCK
-            set_level(time, ST0=0, ST2=0, MUX=0)
-            time += CLOCK
+            set_level(time, CHOP=conversion)
+            for levels, duration in STEPS:
+                set_level(time, **levels)
+                time += duration
     return events, time + RESET
 
 

@@ -18,7 +18,9 @@ C {opin.sym} -400 -190 0 0 {name=p8 lab=VBE1}
 C {iopin.sym} -400 -160 0 0 {name=p9 lab=VBE2}
 C {opin.sym} -400 -130 0 0 {name=p10 lab=IS}
 T {npn13G2 units, unit k at array site k} -80 -110 0 0 0 0.3 0.3 {}
-C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q[8:0] model=npn13G2 spiceprefix=X Nx=1}
+T {selft=0: 70 nW heats a unit by 0.2 mK, and the thermal node stalls the solver cold} -80 -85 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q[8:0] model=npn13G2 spiceprefix=X Nx=1 selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=U[8:0]}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=U[8:0]}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=VSS}

@@ -1,0 +1,116 @@
+.. ---------------------------------------------------------------------------
+.. failures.rst    design failures met, with cause and fix
+.. ---------------------------------------------------------------------------
+
+==========================
+tayra-duty design failures
+==========================
+
+Each failure met while the first cut was built is kept here, with its cause
+and its fix. Figures name the run that made them. All are from the schematic.
+
+1. Simulation of the whole sensor
+=================================
+
+1.1 No operating point with the bias off
+   ``signoff sim signoff/tayra.toml conversion --corner tt`` stopped at the
+   initial point with the kit's npn13G2 (VBIC) units at zero current.
+   Cause: with EN low the units carry no current and the VBIC model has no
+   operating point there. Fix: the clocked benches ramp VDDL and VDDA from
+   zero and start from ``uic``; the sweep benches start with EN high and a
+   ``.nodeset`` on the bias, so the operating point finds the running state.
+
+1.2 Step stalls in VBIC during ramps
+   A VDDA ramp stalled the step in the units at near-zero current. The
+   first fix, ``chgtol=1e-16``, tripled the step count (8,193 against 2,428
+   time points in 120 µs of a trim point). Fix: ``maxord=1`` (backward Euler)
+   with the default ``chgtol``. Second-order gear and the trapezoidal rule
+   both stop with "timestep too small" at the first comparator trip; so do
+   ``reltol=1e-3`` and ``trtol=50`` later in the pair. The options stay at
+   ``reltol=1e-4 method=gear maxord=1``, and every deck that starts from an
+   operating point sets ``.option maxord=1`` itself, because the option in an
+   included header did not take effect.
+
+1.3 Self-heating network of the units
+   With the kit's default ``selft=1`` the trim bench stopped at two of its
+   twelve points at tt: no operating point at 85 °C, and "timestep too small"
+   in a unit at 266.8 µs at −20 °C. A unit dissipates about 70 nW, which
+   heats it by about 0.2 mK through the model's thermal resistance, so
+   ``tayra_bjt`` sets ``selft=0`` on its nine units. Both points then ran
+   (duty 0.3847 at −20 °C and 0.5406 at 85 °C). Second-order gear still stops
+   at a comparator trip at −20 °C without self-heating, so ``maxord=1`` stays.
+
+1.4 An analog clock cost every edge
+   With an 8 MHz PULSE source into an adc_bridge, 100 µs of a test deck took
+   22,106 time points; with the clock made by a d_osc in the digital domain,
+   199. The clock reaches only the logic, so it is made in the digital domain.
+   The deck's ``tran 20n`` step also capped every step at 20 ns; the runs now
+   give ``tmax`` of 1 µs.
+
+1.5 XSPICE lowers trtol
+   ngspice sets ``trtol`` to 1 for the whole circuit when XSPICE devices are
+   present. A 30 µs test of the conversion deck took 4,781 time points and
+   100 s; with ``set xtrtol=7`` it took 1,795 and 41 s. But with ``xtrtol``
+   at 7 and at 3 the run stopped with "timestep too small" at the first
+   Φ1 to Φ2 transition (87.07 µs, tt), while 2 and 5 passed. A setting that
+   fails by chance is no fix, so the clocked benches keep ``trtol`` at 1.
+   With ``selft=0`` the same test still stopped at 87.07 µs at 7 and 3.
+
+1.6 d_cosim aborted in the first nanoseconds
+   ngspice aborted 1.46 ns into a run when the clock ran during the first
+   tiny steps of the rail ramp. Whether it did depended on the stop time of
+   the transient. Fix: the clock is gated off until 11 µs, after the rails.
+
+1.7 Kit buffers stalled at the first clock
+   With 1 ns bridge edges the step collapsed in a kit buffer at the first
+   clock after reset. Fix: 5 ns bridge edges.
+
+2. Blocks
+=========
+
+2.1 Comparator delay
+   A first-stage mirror of w=1u l=2u with a four-unit tail gave 703 ns of
+   delay on the 1 mV/µs ramp. Shortening the mirror to l=1u and six tail units
+   gave 332 ns but about 10 mV σ of offset. Fix: the mirror returned to
+   w=1u l=2u with the six-unit tail, 535 ns and offsets within ±7 mV over five
+   seeds (``benches/blocks/tayra_comparator_delay_tb.sp``,
+   ``tayra_comparator_offset_tb.sp``, tt).
+
+2.2 Switch netlist
+   ``tayra_switches`` failed to netlist (xschem exit code 10). Cause: control
+   pins drawn with ``iopin`` against ``dir=in`` in the symbol. Fix: ``ipin``.
+
+2.3 Ramp bench of the switches
+   The ideal bench current source drove the floating IS node without limit in
+   the break-before-make gap. Fix: a clamp diode to VDDA in the bench, as the
+   real cascode cannot rise above VDDA. C2_eff read 25 fF high with a 1 GΩ
+   source resistance; it now uses 1 TΩ from a DC sweep of the kit's cascode.
+
+2.4 Start-up injector of the bias
+   The start-up injector pulled PB too far, giving a five to seven times
+   overshoot and a slow tail, about 20 µs of settling. A weaker injector and a
+   stronger clear device did not help. Accepted: the startup row is met
+   (18.0 µs at tt, ``signoff sim signoff/tayra.toml startup --corner tt``).
+
+2.5 Bias after a fast supply drop
+   At fast, −20 °C, a drop of VDDA from 3.6 to 2.2 V in 1 µs turned the bias
+   off until VDDA rose again (``benches/blocks/tayra_bias_tran_tb.sp``).
+   Cause: the start-up acts only on a rising VDDA or EN. A 1 pF capacitor from
+   PB to VDDA restarted it but slowed settling to 35 µs and was removed. Open.
+
+2.6 Level shifter with VDDL lost
+   A level shifter whose input is high when VDDL falls keeps OUT high until
+   VDDA cycles, because the zero-current latch is set only at VDDA power-up.
+   Open.
+
+3. CPU time
+===========
+
+3.1 One pair costs far more than its budget
+   The budget of a pair of the whole sensor with its logic is 13 s of CPU.
+   A pair driven by the fixed phase sequence, without the logic, costs about
+   100 s at tt (a trim point of one pair after a 64 µs hold: 124 s from an
+   operating point, run ``/tmp`` copy of the trim bench, schematic). Each
+   control edge costs 800 to 1,200 time points of about 10 ps in the level
+   shifters, at about 12 ms each for some 300 PSP transistors. The fallback
+   of the plan is applied and is not enough. Open in ``signoff/pending``.

@@ -1,0 +1,95 @@
+# tayra-duty
+
+tayra-duty is a time-domain temperature sensor IP in IHP SG13G2 for the die-temperature monitor of
+a wearable patch chip. It runs from the 2.2 to 3.6 V battery rail (VDDA) and takes its control
+from logic on the 1.2 V rail (VDDL). One bias current of about 100 nA charges C1 = 10 pF up to
+the base-emitter voltage V_BE1 of one npn13G2 unit, then charges C2 = 74/8 · C1 on top of the
+other eight units until C2 has taken up ΔV_BE. A chopped comparator marks the end of each ramp,
+and the logic counts both ramps on an 8 MHz clock. The duty
+
+    duty = Σ t_ΔVBE / (Σ t_VBE + Σ t_ΔVBE)
+
+summed over the two conversions of a chopped pair, or over the nine pairs of a DEM cycle, is
+proportional to absolute temperature. The four-phase switching scheme follows the published
+design (Tan, *Design Methodology and Implementation of Fully Passive RFID SoC with Temperature
+Sensor*, section 3.2.2). Dynamic element matching over the nine bipolar units is added to it.
+
+This is the first cut: every block is on transistors at the schematic level and works at the
+typical corner. Corners, mismatch, the layout, the real-number model and the datasheet come next.
+
+## 1. Block diagram
+
+```
+             VDDL (1.2 V)                      VDDA (2.2 to 3.6 V)
+                 |                                     |
+  clk ---> +------------+  18 controls  +----------+   |   +-------------+  PB, PC
+  rst_n -> | tayra_ctrl |-------------->| tayra_ls |---+-->| tayra_bias  |---------+
+  en ----> | (System-   |               |  x 18    |       +-------------+         |
+           |  Verilog)  |               +----------+                               v
+           |            |                    | EN S1 S2 ST KA MUX CHOP SEL  +-------------+
+           |            |                    +----------------------------->| tayra_bjt   |
+  duty <---|            |                                                   | 3x3 npn13G2 |
+  duty_dem |            |                                                   | DEM, mirror |
+  valid  <-|            |                                                   +-------------+
+           |            |                                             VBE1 |  VBE2 |  IS |
+           |            |      +------------------+   VIN   +----------------------------+
+           |            |<-CMP-| tayra_comparator |<--------| tayra_switches  S1 S2 S3 mux|
+           +------------+      | chopped, 2 stage |<-VBE1   +----------------------------+
+                               +------------------+              VC1 |  VC2 |
+                                                           +--------------------+
+                                                           | tayra_capbank      |
+                                                           | C1 8 x, C2 74 x    |
+                                                           +--------------------+
+```
+
+## 2. Results
+
+The figures below come from `signoff sim` runs of the benches on the schematic (xschem leaf
+cells, SPICE level above, estimated wire loads), each run named with its corner. None comes from
+an extracted layout or from a model.
+
+RESULTS_TABLE
+
+## 3. Tools
+
+The project needs `signoff`, the sign-off command of this workplace, installed on the machine. It
+judges what the project builds and is not part of it. Its last line is the verdict, and only
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the list
+of open items, `signoff/pending`, and is not a sign-off.
+
+The build also uses ngspice 45 with XSPICE and d_cosim, xschem, Verilator (through ngspice's
+vlnggen), Icarus Verilog, Python 3 with pytest, GNU make and the IHP SG13G2 kit under
+`$PDK_ROOT/ihp-sg13g2`.
+
+## 4. Use
+
+On a fresh machine with the tools above, one command builds everything and runs one conversion
+of the whole sensor with its logic at the typical corner, printing the pair duty, the duty word
+and the untrimmed reading:
+
+    make conversion
+
+One command runs the tests: the Python tests, then `signoff run` on every configuration in
+`signoff/`, then the open items. CI calls it.
+
+    make check
+
+`make blocks` runs the block testbenches of `benches/blocks/` at the typical corner.
+
+CPU_SECTION
+
+## 5. Contents
+
+The table below lists where each part of the IP lies.
+
+| Path | Contents |
+|---|---|
+| `xschem/` | leaf cells and their symbols |
+| `spice/tayra_analog.spice` | the analog core with its eighteen level shifters and wire loads |
+| `rtl/` | the conversion control and its d_cosim wrapper |
+| `benches/` | sign-off benches, the trim bench, block testbenches and shared includes |
+| `python/tayra/` | edge reading, pair duties, readings and the two-point trim |
+| `tests/` | pytest tests, and planted faults in `tests/faults/` |
+| `signoff/` | the sign-off configuration, the locked limits and the open items |
+| `doc/` | the design review table and the design failures |
+| `scripts/` | kit headers, the phase-sequence generator and the check script |
