@@ -52,15 +52,16 @@ XSENSOR  VDDA VDDL 0 EN S1 S2 ST2 ST1 ST0 KA MUX CHOP
 +        SEL8 SEL7 SEL6 SEL5 SEL4 SEL3 SEL2 SEL1 SEL0 CMP
 +        tayra_analog
 
-* strobe delayed past the word's settling, to end the run
-RLATE    VALID    VALID_LATE 100k
-CLATE    VALID_LATE 0      1p
+* Runs end at a fixed time, long enough for the second pair's word at the
+* slowest corner: ending them at the strobe with a stop condition once
+* corrupted ngspice's heap.
+.param tstop = {vdd < 2.6 ? 1.05m : 0.75m}
+.csparam tstop = {tstop}
 
 .control
   set num_threads=1
-  save v(xsensor.s1_h) v(xsensor.s2_h) v(cmp) v(valid) v(word) v(xsensor.vbe2) v(valid_late)
-  stop when v(valid_late) > 0.6
-  tran 100n 1.2m 0 1u uic
+  save v(xsensor.s1_h) v(xsensor.s2_h) v(cmp) v(valid) v(word) v(xsensor.vbe2)
+  tran 100n $&tstop 0 1u uic
 
   let s1    = v(xsensor.s1_h)
   let s2    = v(xsensor.s2_h)

@@ -150,7 +150,8 @@ held for the plan.
 3. Findings of the first cut
 ============================
 
-Two faults were found while the blocks were simulated. They stay open.
+Three faults were found while the blocks and the whole sensor were
+simulated. They stay open.
 
 .. list-table::
    :header-rows: 1
@@ -165,6 +166,12 @@ Two faults were found while the blocks were simulated. They stay open.
      - minor
      - Open. The logic can drive every channel low before VDDL is removed;
        a circuit fix needs a small static current.
+   * - V_BE2 dips to about 0.23 V at the end of Φ4 and at the start of Φ3,
+       because the two multiplexer gates conduct together for a moment while
+       S1 and S2 are closed. R5's V_BE2 then drifts about 0.2 mV in Φ4.
+     - serious
+     - Open. A break-before-make multiplexer was tried and taken out, see
+       ``doc/failures.rst``. Listed in ``signoff/pending``.
    * - ``tayra_bias`` has a start-up that acts on a rising VDDA or EN only. A
        3.6 to 2.2 V drop in 1 µs at fast, −20 °C left the bias off until VDDA
        rose again.

@@ -103,6 +103,18 @@ and its fix. Figures name the run that made them. All are from the schematic.
    VDDA cycles, because the zero-current latch is set only at VDDA power-up.
    Open.
 
+2.7 V_BE2 dips when the multiplexer switches
+   In the conversion bench at tt, V_BE2 fell to 0.23 V after the end of Φ4
+   and recovered through Φ1, and it still moved by about 0.2 mV across the
+   following Φ4 (R5 asks for 20 µV). Cause: MUX and MUXB come from one
+   level shifter and cross together, so for a moment both transmission
+   gates conduct while S1 and S2 are closed, which ties V_BE2 through S2, the
+   multiplexer and S1 to VSS. Attempt 1: a break-before-make generator in
+   ``tayra_switches`` (two NOR gates, each fed back through two inverters).
+   It works in principle, but the floating multiplexer output made the solver
+   crawl (8.5 min of CPU to reach 215 µs of a trim point), so it was taken
+   out. Open.
+
 3. CPU time
 ===========
 

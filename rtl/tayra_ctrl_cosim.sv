@@ -1,12 +1,14 @@
 // ---------------------------------------------------------------------------
-// tayra_ctrl_cosim.sv    tayra_ctrl behind one input and one output vector
+// tayra_ctrl_cosim.sv    tayra_ctrl behind vectors for d_cosim
 // ---------------------------------------------------------------------------
 
-// vlnggen reorders the ports of a co-simulated module, so d_cosim sees
-// exactly two vectors here.
+// vlnggen lists ports as Verilator stores them, grouped by width, so the
+// outputs are two vectors of the same 32-bit class and keep their order.
+// Its shim wraps the bit index at 32, so no vector is wider than that.
 module tayra_ctrl_cosim (
     input  logic [3:0]  inputs,     // cmp en rst_n clk
-    output logic [52:0] outputs     // valid_dem valid fault duty_dem duty sel chop mux ka st s2 s1 bias_en
+    output logic [20:0] controls,   // valid_dem valid fault sel chop mux ka st s2 s1 bias_en
+    output logic [31:0] words       // duty_dem duty
 );
 
     tayra_ctrl control (
@@ -14,19 +16,19 @@ module tayra_ctrl_cosim (
         .rst_n     (inputs[1]),
         .en        (inputs[2]),
         .cmp       (inputs[3]),
-        .bias_en   (outputs[0]),
-        .s1        (outputs[1]),
-        .s2        (outputs[2]),
-        .st        (outputs[5:3]),
-        .ka        (outputs[6]),
-        .mux       (outputs[7]),
-        .chop      (outputs[8]),
-        .sel       (outputs[17:9]),
-        .duty      (outputs[33:18]),
-        .duty_dem  (outputs[49:34]),
-        .fault     (outputs[50]),
-        .valid     (outputs[51]),
-        .valid_dem (outputs[52])
+        .bias_en   (controls[0]),
+        .s1        (controls[1]),
+        .s2        (controls[2]),
+        .st        (controls[5:3]),
+        .ka        (controls[6]),
+        .mux       (controls[7]),
+        .chop      (controls[8]),
+        .sel       (controls[17:9]),
+        .fault     (controls[18]),
+        .valid     (controls[19]),
+        .valid_dem (controls[20]),
+        .duty      (words[15:0]),
+        .duty_dem  (words[31:16])
     );
 
 endmodule

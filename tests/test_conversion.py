@@ -121,5 +121,5 @@ def test_vbe2_figures(tmp_path):
     table = read_table(path)
     found = conversions(table, "s1", "s2", "cmp")
     lowest, drift = vbe2_figures(table, found, "vbe2")
-    assert drift == pytest.approx(30.0 * 51e-6, rel=0.02)
+    assert drift == pytest.approx(30.0 * 50e-6, rel=0.02)
     assert lowest == pytest.approx(0.6 - 30.0 * table.time[-1], rel=1e-6)

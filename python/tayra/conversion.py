@@ -105,18 +105,17 @@ def pairs(found: list[Conversion]) -> list[Pair]:
     return [Pair(found[index], found[index + 1]) for index in range(0, len(found) - 1, 2)]
 
 
+WORD_SETTLE = 40e-9
+
+
 def words(table: Table, valid: str, word: str) -> list[Word]:
-    """The duty word at each valid strobe, read where the strobe falls."""
+    """The duty word at each valid strobe, read 40 ns after the strobe rises,
+    once the word's bits have settled."""
     time = table.time
     valid_values, word_values = table.column(valid), table.column(word)
-    level = midpoint(valid_values)
-    rises = crossings(time, valid_values, level, "rise")
-    falls = crossings(time, valid_values, level, "fall")
-    found = []
-    for rise in rises:
-        fall = first_after(falls, rise)
-        found.append(Word(rise, value_at(time, word_values, 0.5 * (rise + fall))))
-    return found
+    rises = crossings(time, valid_values, midpoint(valid_values), "rise")
+    return [Word(rise, value_at(time, word_values, rise + WORD_SETTLE)) for rise in rises
+            if rise + WORD_SETTLE <= time[-1]]
 
 
 def value_at(time: list[float], values: list[float], when: float) -> float:
@@ -148,13 +147,18 @@ def word_errors(found_pairs: list[Pair], found_words: list[Word],
     return errors
 
 
+VBE2_SETTLE = 1e-6
+
+
 def vbe2_figures(table: Table, found: list[Conversion], column: str) -> tuple[float, float]:
     """Lowest V_BE2 from the first conversion on, and its largest change
-    across a C2 phase, in which Q2 carries the full current through C2."""
+    across a C2 phase, from 1 us after S2 opens to the comparator trip.
+    Q2 then carries the full current through C2, so V_BE2 should not move."""
     time, values = table.time, table.column(column)
     start = found[0].start_c1
     lowest = min(value for when, value in zip(time, values) if when >= start)
-    drift = max(abs(value_at(time, values, conversion.end_c2) - value_at(time, values, conversion.start_c2))
+    drift = max(abs(value_at(time, values, conversion.end_c2)
+                    - value_at(time, values, conversion.start_c2 + VBE2_SETTLE))
                 for conversion in found)
     return lowest, drift
 

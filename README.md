@@ -48,7 +48,24 @@ The figures below come from `signoff sim` runs of the benches on the schematic (
 cells, SPICE level above, estimated wire loads), each run named with its corner. None comes from
 an extracted layout or from a model.
 
-RESULTS_TABLE
+The table below gives each figure with its limit, the corner and the run that made it. All are
+from the schematic. Section 4 gives the CPU cost and the CI wall time.
+
+| Figure | Condition | Value | Limit | Run |
+|---|---|---|---|---|
+| Pair duty word against edge-time duty | tt, 3.0 V, 27 °C | CONV_TT_ERR counts | 2.5 counts | `signoff sim signoff/tayra.toml conversion --corner tt --at temp=27` |
+| Pair duty, second pair after the hold | tt, 3.0 V, 27 °C | CONV_TT_DUTY | | same run |
+| First against second pair after the hold (R9) | tt, 3.0 V, 27 °C | CONV_TT_STEP | | same run |
+| Pair duty from edges | tt, 3.0 V, −20 / 27 / 85 °C | 0.3847 / 0.4546 / 0.5406 | | trim bench points, `signoff sim signoff/tayra.toml trim --corner tt` and reruns of the −20 and 85 °C points |
+| Error after the two-point trim at 0 and 70 °C | tt, 12 points, 2.2 to 3.6 V | 0.20 °C | ±2.0 °C | same trim points |
+| Untrimmed reading, σ over seeds | tt, 3.0 V, 27 °C, one DEM cycle | 0.52 °C (11 of 20 seeds) | 1.0 °C | `signoff sim signoff/tayra.toml mismatch --corner tt`; five seeds hit the default 30 minute run limit and four were still running |
+| Supply sensitivity | tt, 27 °C, 2.2 / 3.0 / 3.6 V | 0.130 °C/V | 0.5 °C/V | `signoff sim signoff/tayra.toml supply --corner tt` |
+| VDDA current over a pair | tt, 3.0 V, 27 °C | 1.40 µA | 3 µA | `signoff sim signoff/tayra.toml current --corner tt` |
+| Bias settling, worst of three cases | tt, −20 and 85 °C | 18.0 µs | 50 µs | `signoff sim signoff/tayra.toml startup --corner tt` |
+
+The whole configuration, every row at every corner, is run by `make check`; its figures are in
+the CI log and in `build/signoff/tayra/report.json`. Rows not met and parts not built yet are
+listed in `signoff/pending`, with their reasons.
 
 ## 3. Tools
 
@@ -76,7 +93,20 @@ One command runs the tests: the Python tests, then `signoff run` on every config
 
 `make blocks` runs the block testbenches of `benches/blocks/` at the typical corner.
 
-CPU_SECTION
+### 4.1 CPU time
+
+One chopped pair of the whole sensor was budgeted at 13 s of CPU. It costs far more on these
+transistors, because every control edge takes the level shifters through some 1,000 time points
+of about 10 ps, each costing about 12 ms for some 300 PSP transistors.
+
+| Run | Condition | CPU time |
+|---|---|---|
+CPU_ROWS
+
+The sweep benches (trim, supply, mismatch, ripple) therefore drive the level shifters from a
+fixed phase sequence instead of the logic, with each charge phase 25% longer than its slowest
+crossing. That is still about eight times the budget, so the whole CI run takes CI_WALL.
+This stands open in `signoff/pending` (`cpu_budget`).
 
 ## 5. Contents
 
