@@ -61,6 +61,16 @@ and its fix. Figures name the run that made them. All are from the schematic.
    tiny steps of the rail ramp. Whether it did depended on the stop time of
    the transient. Fix: the clock is gated off until 11 µs, after the rails.
 
+1.8 d_cosim vectors wider than 32 bits
+   The duty word read 0.416 where the edges gave 0.541 (fast, 85 °C). Cause:
+   the Verilator shim of d_cosim wraps the bit index at 32, so bits 32 and up
+   of the 53-bit output vector took the values of bits 0 and up; a constant
+   test pattern showed it. Fix: the wrapper has two output vectors of at most
+   32 bits, ``controls`` (21) and ``words`` (32), of the same storage class so
+   that vlnggen keeps their order, listed in one output list of the instance.
+   A second bracketed list is taken as inout ports, which voided a run with
+   "mismatched XSPICE/co-simulator output counts".
+
 1.7 Kit buffers stalled at the first clock
    With 1 ns bridge edges the step collapsed in a kit buffer at the first
    clock after reset. Fix: 5 ns bridge edges.
