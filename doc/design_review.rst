@@ -150,7 +150,7 @@ held for the plan.
 3. Findings of the first cut
 ============================
 
-Three faults were found while the blocks and the whole sensor were
+Four faults were found while the blocks and the whole sensor were
 simulated. They stay open.
 
 .. list-table::
@@ -172,6 +172,11 @@ simulated. They stay open.
      - serious
      - Open. A break-before-make multiplexer was tried and taken out, see
        ``doc/failures.rst``. Listed in ``signoff/pending``.
+   * - The startup bench loads PB with 100 fF, but the comparator's nine
+       tail gates put 1.95 pF on it, so the start-up figures use a lighter
+       load than the real one.
+     - minor
+     - Open, listed in ``signoff/pending``.
    * - ``tayra_bias`` has a start-up that acts on a rising VDDA or EN only. A
        3.6 to 2.2 V drop in 1 µs at fast, −20 °C left the bias off until VDDA
        rose again.

@@ -71,6 +71,12 @@ and its fix. Figures name the run that made them. All are from the schematic.
    A second bracketed list is taken as inout ports, which voided a run with
    "mismatched XSPICE/co-simulator output counts".
 
+1.9 KLU crawls at the Φ2 to Φ3 transition
+   KLU took 37 s against 47.5 s for the first 160 µs of a trim point, so it
+   went into the options. In the CI run the trim points then crawled past the
+   Φ2 to Φ3 transition at 201 µs: 222 to 231 µs after 15 min of CPU, where a
+   whole point had taken about 2 min. The run was stopped and KLU taken out.
+
 1.7 Kit buffers stalled at the first clock
    With 1 ns bridge edges the step collapsed in a kit buffer at the first
    clock after reset. Fix: 5 ns bridge edges.
@@ -123,7 +129,9 @@ and its fix. Figures name the run that made them. All are from the schematic.
    ``tayra_switches`` (two NOR gates, each fed back through two inverters).
    It works in principle, but the floating multiplexer output made the solver
    crawl (8.5 min of CPU to reach 215 µs of a trim point), so it was taken
-   out. Open.
+   out. Open. The same run also used the KLU solver, which later proved to
+   crawl at that transition by itself (1.9 below), so the attempt must be
+   repeated without KLU.
 
 3. CPU time
 ===========

@@ -23,5 +23,5 @@ cat <<HEADER
 .lib $models/cornerCAP.lib $cap
 .lib $models/cornerHBT.lib $hbt
 .lib $models/cornerDIO.lib $dio
-.option reltol=1e-4 method=gear maxord=1 klu
+.option reltol=1e-4 method=gear maxord=1
 HEADER
