@@ -170,7 +170,9 @@ simulated. They stay open.
        because the two multiplexer gates conduct together for a moment while
        S1 and S2 are closed. R5's V_BE2 then drifts about 0.2 mV in Φ4.
      - serious
-     - Open. A break-before-make multiplexer was tried and taken out, see
+     - Open. A break-before-make multiplexer was tried and taken out because
+       its run crawled; that run also used KLU, which crawls at the same
+       transition by itself, so the fix must be tried again. See
        ``doc/failures.rst``. Listed in ``signoff/pending``.
    * - The startup bench loads PB with 100 fF, but the comparator's nine
        tail gates put 1.95 pF on it, so the start-up figures use a lighter

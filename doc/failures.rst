@@ -61,6 +61,10 @@ and its fix. Figures name the run that made them. All are from the schematic.
    tiny steps of the rail ramp. Whether it did depended on the stop time of
    the transient. Fix: the clock is gated off until 11 µs, after the rails.
 
+1.7 Kit buffers stalled at the first clock
+   With 1 ns bridge edges the step collapsed in a kit buffer at the first
+   clock after reset. Fix: 5 ns bridge edges.
+
 1.8 d_cosim vectors wider than 32 bits
    The duty word read 0.416 where the edges gave 0.541 (fast, 85 °C). Cause:
    the Verilator shim of d_cosim wraps the bit index at 32, so bits 32 and up
@@ -76,10 +80,6 @@ and its fix. Figures name the run that made them. All are from the schematic.
    went into the options. In the CI run the trim points then crawled past the
    Φ2 to Φ3 transition at 201 µs: 222 to 231 µs after 15 min of CPU, where a
    whole point had taken about 2 min. The run was stopped and KLU taken out.
-
-1.7 Kit buffers stalled at the first clock
-   With 1 ns bridge edges the step collapsed in a kit buffer at the first
-   clock after reset. Fix: 5 ns bridge edges.
 
 2. Blocks
 =========
@@ -130,7 +130,7 @@ and its fix. Figures name the run that made them. All are from the schematic.
    It works in principle, but the floating multiplexer output made the solver
    crawl (8.5 min of CPU to reach 215 µs of a trim point), so it was taken
    out. Open. The same run also used the KLU solver, which later proved to
-   crawl at that transition by itself (1.9 below), so the attempt must be
+   crawl at that transition by itself (1.9 above), so the attempt must be
    repeated without KLU.
 
 3. CPU time

@@ -44,28 +44,30 @@ typical corner. Corners, mismatch, the layout, the real-number model and the dat
 
 ## 2. Results
 
-The figures below come from `signoff sim` runs of the benches on the schematic (xschem leaf
-cells, SPICE level above, estimated wire loads), each run named with its corner. None comes from
-an extracted layout or from a model.
-
-The table below gives each figure with its limit, the corner and the run that made it. All are
-from the schematic. Section 4 gives the CPU cost and the CI wall time.
+The table below gives each figure with its limit and the run that made it. Every figure comes
+from the schematic: xschem leaf cells, the SPICE level above with estimated wire loads, and the
+logic under d_cosim where the run keeps it. None comes from an extracted layout or from a model.
+"CI run" is `make check` on a clean clone, which runs `signoff run signoff/tayra.toml`; the
+others are `signoff sim signoff/tayra.toml BENCH --corner tt` runs made while designing.
 
 | Figure | Condition | Value | Limit | Run |
 |---|---|---|---|---|
-| Pair duty word against edge-time duty | tt, 3.0 V, 27 °C | CONV_TT_ERR counts | 2.5 counts | `signoff sim signoff/tayra.toml conversion --corner tt --at temp=27` |
-| Pair duty, second pair after the hold | tt, 3.0 V, 27 °C | CONV_TT_DUTY | | same run |
-| First against second pair after the hold (R9) | tt, 3.0 V, 27 °C | CONV_TT_STEP | | same run |
-| Pair duty from edges | tt, 3.0 V, −20 / 27 / 85 °C | 0.3847 / 0.4546 / 0.5406 | | trim bench points, `signoff sim signoff/tayra.toml trim --corner tt` and reruns of the −20 and 85 °C points |
-| Error after the two-point trim at 0 and 70 °C | tt, 12 points, 2.2 to 3.6 V | 0.20 °C | ±2.0 °C | same trim points |
-| Untrimmed reading, σ over seeds | tt, 3.0 V, 27 °C, one DEM cycle | 0.52 °C (11 of 20 seeds) | 1.0 °C | `signoff sim signoff/tayra.toml mismatch --corner tt`; five seeds hit the default 30 minute run limit and four were still running |
-| Supply sensitivity | tt, 27 °C, 2.2 / 3.0 / 3.6 V | 0.130 °C/V | 0.5 °C/V | `signoff sim signoff/tayra.toml supply --corner tt` |
-| VDDA current over a pair | tt, 3.0 V, 27 °C | 1.40 µA | 3 µA | `signoff sim signoff/tayra.toml current --corner tt` |
-| Bias settling, worst of three cases | tt, −20 and 85 °C | 18.0 µs | 50 µs | `signoff sim signoff/tayra.toml startup --corner tt` |
+| Pair word against edge-time duty | tt, 3.0 V, 27 °C | 0.84 counts | 2.5 counts | CI run |
+| Pair word against edge-time duty | tt at −20 / 85 °C, slow at −20 °C | 0.20 / 0.65 / 0.18 counts | 2.5 counts | CI run |
+| Pair duty, second pair after the hold | tt, 3.0 V, 27 °C | 0.454294 | | CI run |
+| Untrimmed reading on the nominal line | tt, 3.0 V, 27 °C | 26.80 °C | | CI run |
+| Second against first pair after the hold (R9) | tt, 3.0 V, 27 °C | −8.2·10⁻⁷ | | CI run |
+| Lowest V_BE2, and its drift across Φ4 (R5) | tt, 3.0 V, 27 °C | 0.121 V, 130 µV | 20 µV planned | CI run, open in `signoff/pending` |
+| Error after the two-point trim at 0 and 70 °C | tt, 12 points, −20 to 85 °C, 2.2 to 3.6 V | 0.20 °C | ±2.0 °C | CI run |
+| Pair duty from edges | tt, 3.0 V, −20 / 27 / 85 °C | 0.3847 / 0.4546 / 0.5406 | | trim points, `signoff sim ... trim` and reruns of two points |
+| Untrimmed reading, σ over seeds | tt, 3.0 V, 27 °C, one DEM cycle | 0.52 °C, 11 of 20 seeds | 1.0 °C | `signoff sim ... mismatch`; five seeds hit the default 30 minute run limit and four were stopped |
+| Supply sensitivity | tt, 27 °C, 2.2 / 3.0 / 3.6 V | 0.130 °C/V | 0.5 °C/V | `signoff sim ... supply` |
+| VDDA current over a pair | tt, 3.0 V, 27 °C | 1.40 µA | 3 µA | `signoff sim ... current` |
+| Bias settling, worst of three cases | tt, −20 and 85 °C | 18.0 µs | 50 µs | `signoff sim ... startup` |
 
-The whole configuration, every row at every corner, is run by `make check`; its figures are in
-the CI log and in `build/signoff/tayra/report.json`. Rows not met and parts not built yet are
-listed in `signoff/pending`, with their reasons.
+Every row at every corner is run by `make check`; its figures are in the CI log and in
+`build/signoff/tayra/spec/table.md`. Rows not met and parts not built yet are listed in
+`signoff/pending` with their reasons.
 
 ## 3. Tools
 
@@ -114,7 +116,9 @@ costs about 450 s and a phase-driven pair about 100 s, against the 13 s budget.
 
 The sweep benches (trim, supply, mismatch, ripple) therefore drive the level shifters from a
 fixed phase sequence instead of the logic, with each charge phase 25% longer than its slowest
-crossing. That is still about eight times the budget, so the whole CI run takes CI_WALL.
+crossing. That is still about eight times the budget. The whole CI run on eight cores had not
+finished after 95 minutes when this was written, against the 30 minutes planned; the mismatch
+row alone is twenty samples of nine pairs.
 This stands open in `signoff/pending` (`cpu_budget`).
 
 ## 5. Contents
