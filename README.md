@@ -116,9 +116,10 @@ costs about 450 s and a phase-driven pair about 100 s, against the 13 s budget.
 
 The sweep benches (trim, supply, mismatch, ripple) therefore drive the level shifters from a
 fixed phase sequence instead of the logic, with each charge phase 25% longer than its slowest
-crossing. That is still about eight times the budget. The whole CI run on eight cores had not
-finished after 95 minutes when this was written, against the 30 minutes planned; the mismatch
-row alone is twenty samples of nine pairs.
+crossing. That is still about eight times the budget. From these costs the whole CI run needs
+about 100 minutes on eight cores, against the 30 minutes planned, and would not fit the 120
+minutes of CI on two cores; the mismatch row alone is twenty samples of nine pairs. This is an
+estimate from the measured runs, not a timed CI run.
 This stands open in `signoff/pending` (`cpu_budget`).
 
 ## 5. Contents
