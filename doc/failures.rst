@@ -81,6 +81,13 @@ and its fix. Figures name the run that made them. All are from the schematic.
    Φ2 to Φ3 transition at 201 µs: 222 to 231 µs after 15 min of CPU, where a
    whole point had taken about 2 min. The run was stopped and KLU taken out.
 
+1.10 Cold trim points stop in the array
+   In the CI run the trim bench failed at the slow and fast corners: one
+   −20 °C point each (slow at 2.2 and 3.0 V, fast at 2.2 V) stopped with
+   "timestep too small" in an npn13G2 unit at 488 to 508 µs, near the
+   second C2 trip. The typical corner gave 0.20 °C over all twelve points.
+   Open: the row stands in ``signoff/pending``.
+
 2. Blocks
 =========
 
