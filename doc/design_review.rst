@@ -82,9 +82,13 @@ that will, and says plainly where that part is not built yet.
      - The startup bench prints ``settle_us`` only when the final bias current
        lies in 60 to 170 nA and the start-up branch carries under 1 nA, and it
        also runs EN rising at a steady 2.2 and 3.6 V.
-     - Startup row at every corner, −20 and 85 °C. The planted fault
+     - Startup row at every corner, −20 and 85 °C: 18.0, 19.9 and 17.1 µs
+       worst at tt, slow and fast (``signoff sim signoff/tayra.toml startup``
+       at each corner). The planted fault
        ``tests/faults/startup_branch_removed.patch`` removes the start-up
-       branch; the startup row must then fail.
+       branch: in a patched copy at tt no case printed ``settle_us`` at
+       −20 °C and both EN cases were rejected at 85 °C, so the row was not
+       measured. The ``[[fault]]`` entry repeats this in every CI run.
    * - R9
      - serious
      - Φ1 is held 512 clocks after bias_en rises, and every benchmarked pair
