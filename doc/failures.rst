@@ -86,7 +86,9 @@ and its fix. Figures name the run that made them. All are from the schematic.
    −20 °C point each (slow at 2.2 and 3.0 V, fast at 2.2 V) stopped with
    "timestep too small" in an npn13G2 unit at 488 to 508 µs, near the
    second C2 trip. The typical corner gave 0.20 °C over all twelve points.
-   Open: the row stands in ``signoff/pending``.
+   The supply bench stops the same way at the slow corner (27 °C, 509 µs),
+   while tt and fast give 0.130 and 0.068 °C/V. Open: both rows stand in
+   ``signoff/pending``.
 
 2. Blocks
 =========

@@ -53,17 +53,17 @@ others are `signoff sim signoff/tayra.toml BENCH --corner tt` runs made while de
 | Figure | Condition | Value | Limit | Run |
 |---|---|---|---|---|
 | Pair word against edge-time duty | tt, 3.0 V, 27 °C | 0.84 counts | 2.5 counts | CI run |
-| Pair word against edge-time duty | tt at −20 / 85 °C, slow at −20 °C | 0.20 / 0.65 / 0.18 counts | 2.5 counts | CI run |
+| Pair word against edge-time duty | tt, slow, fast at −20 and 85 °C | 0.20 / 0.65, 0.18 / 0.00, 0.10 / 0.12 counts | 2.5 counts | CI run |
 | Pair duty, second pair after the hold | tt, 3.0 V, 27 °C | 0.454294 | | CI run |
 | Untrimmed reading on the nominal line | tt, 3.0 V, 27 °C | 26.80 °C | | CI run |
 | Second against first pair after the hold (R9) | tt, 3.0 V, 27 °C | −8.2·10⁻⁷ | | CI run |
 | Lowest V_BE2, and its drift across Φ4 (R5) | tt, 3.0 V, 27 °C | 0.121 V, 130 µV | 20 µV planned | CI run, open in `signoff/pending` |
-| Error after the two-point trim at 0 and 70 °C | tt, 12 points, −20 to 85 °C, 2.2 to 3.6 V | 0.20 °C | ±2.0 °C | CI run |
+| Error after the two-point trim at 0 and 70 °C | tt, 12 points, −20 to 85 °C, 2.2 to 3.6 V | 0.20 °C | ±2.0 °C | CI run; slow and fast stop in the solver at a −20 °C point, open |
 | Pair duty from edges | tt, 3.0 V, −20 / 27 / 85 °C | 0.3847 / 0.4546 / 0.5406 | | trim points, `signoff sim ... trim` and reruns of two points |
 | Untrimmed reading, σ over seeds | tt, 3.0 V, 27 °C, one DEM cycle | 0.52 °C, 11 of 20 seeds | 1.0 °C | `signoff sim ... mismatch`; five seeds hit the default 30 minute run limit and four were stopped |
-| Supply sensitivity | tt, 27 °C, 2.2 / 3.0 / 3.6 V | 0.130 °C/V | 0.5 °C/V | `signoff sim ... supply` |
+| Supply sensitivity | tt / fast, 27 °C, 2.2 / 3.0 / 3.6 V | 0.130 / 0.068 °C/V | 0.5 °C/V | `signoff sim ... supply`; the slow corner stops in the solver, open |
 | VDDA current over a pair | tt, 3.0 V, 27 °C | 1.40 µA | 3 µA | `signoff sim ... current` |
-| Bias settling, worst of three cases | tt, −20 and 85 °C | 18.0 µs | 50 µs | `signoff sim ... startup` |
+| Bias settling, worst of three cases | tt / slow / fast, −20 and 85 °C | 18.0 / 19.9 / 17.1 µs | 50 µs | `signoff sim ... startup` at each corner |
 
 Every row at every corner is run by `make check`; its figures are in the CI log and in
 `build/signoff/tayra/spec/table.md`. Rows not met and parts not built yet are listed in
