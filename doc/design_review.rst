@@ -39,9 +39,12 @@ that will, and says plainly where that part is not built yet.
        sweep benches (trim, supply, mismatch, ripple) drive the level shifters
        from the fixed phase sequence of ``scripts/phase_drive.py``. Only the
        conversion and current benches keep the logic.
-     - Measured in this work on the schematic; figures and the CI wall time in
-       the README, section 4. Still over budget with the fallback, recorded in
-       ``doc/failures.rst`` and open in ``signoff/pending``.
+     - CPU time of the conversion bench at tt, 27 °C and slow, −20 °C and of
+       a phase-driven trim point, measured on the schematic, in the README,
+       section 4, with an estimate of the CI wall time on eight cores; a
+       whole CI run was not timed to its end in this work. Still over budget
+       with the fallback, recorded in ``doc/failures.rst`` and open in
+       ``signoff/pending``.
    * - R3
      - minor
      - The C2 unit count comes from the simulated two-point trim residual with
