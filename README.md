@@ -60,7 +60,7 @@ others are `signoff sim signoff/tayra.toml BENCH --corner tt` runs made while de
 | Lowest V_BE2, and its drift across Φ4 (R5) | tt, 3.0 V, 27 °C | 0.121 V, 130 µV | 20 µV planned | CI run, open in `signoff/pending` |
 | Error after the two-point trim at 0 and 70 °C | tt, 12 points, −20 to 85 °C, 2.2 to 3.6 V | 0.20 °C | ±2.0 °C | CI run; slow and fast stop in the solver at a −20 °C point, open |
 | Pair duty from edges | tt, 3.0 V, −20 / 27 / 85 °C | 0.3847 / 0.4546 / 0.5406 | | trim points, `signoff sim ... trim` and reruns of two points |
-| Untrimmed reading, σ over seeds | tt, 3.0 V, 27 °C, one DEM cycle | 0.52 °C, 11 of 20 seeds | 1.0 °C | `signoff sim ... mismatch`; five seeds hit the default 30 minute run limit and four were stopped. In the CI run seed 7 stops in the solver, open |
+| Untrimmed reading, σ over seeds | tt, 3.0 V, 27 °C, one DEM cycle | 0.52 °C, 11 of 20 seeds | 1.0 °C | `signoff sim ... mismatch`; five seeds hit the default 30 minute run limit and four were stopped. In the CI run seeds 7 and 9 stop in the solver, open |
 | Supply sensitivity | tt / fast, 27 °C, 2.2 / 3.0 / 3.6 V | 0.130 / 0.068 °C/V | 0.5 °C/V | `signoff sim ... supply`; the slow corner stops in the solver, open |
 | VDDA current over a pair | tt, 3.0 V, 27 °C | 1.40 µA | 3 µA | `signoff sim ... current` |
 | Bias settling, worst of three cases | tt / slow / fast, −20 and 85 °C | 18.0 / 19.9 / 17.1 µs | 50 µs | `signoff sim ... startup` at each corner |
