@@ -88,7 +88,7 @@ and its fix. Figures name the run that made them. All are from the schematic.
    second C2 trip. The typical corner gave 0.20 °C over all twelve points.
    The supply bench stops the same way at the slow corner (27 °C, 509 µs),
    while tt and fast give 0.130 and 0.068 °C/V, and seeds 7 and 9 of the mismatch
-   bench stops the same way in its DEM cycle at tt. Open: the three rows
+   bench stop the same way in their DEM cycles at tt. Open: the three rows
    stand in ``signoff/pending``.
 
 2. Blocks
