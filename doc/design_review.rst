@@ -13,7 +13,9 @@ The plan was reviewed before design work by reviewers who saw only the
 requirements and the plan. Each finding below is named by its number in the
 review of revision 1 of the plan. Revision 2 carries every fix. The last
 column names the test or run that covers the finding, or the part of the work
-that will, and says plainly where that part is not built yet.
+that will, and says plainly where that part is not built yet. Every figure
+quoted in this table comes from the schematic; none is from an extracted
+layout or from the model, which do not exist yet.
 
 .. list-table::
    :header-rows: 1

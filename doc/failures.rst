@@ -7,7 +7,8 @@ tayra-duty design failures
 ==========================
 
 Each failure met while the first cut was built is kept here, with its cause
-and its fix. Figures name the run that made them. All are from the schematic.
+and its fix. Figures name the run that made them; all are from the schematic,
+none from an extracted layout or a model.
 
 1. Simulation of the whole sensor
 =================================

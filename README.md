@@ -108,7 +108,7 @@ of about 10 ps, each costing about 12 ms for some 300 PSP transistors.
 | Trim point: hold and one pair on the phase sequence, before KLU | tt, 3.0 V, 27 °C | 124 s |
 | Mismatch sample: hold and nine pairs on the phase sequence | tt, 3.0 V, 27 °C | about 20 to 25 min, 8 runs sharing 8 cores |
 
-The conversion figures come from `signoff sim signoff/tayra.toml conversion --corner tt --at
+All four runs simulate the schematic. The conversion figures come from `signoff sim signoff/tayra.toml conversion --corner tt --at
 temp=27` and `--corner slow --at temp=-20` with six simulations sharing eight cores, timed with
 `/usr/bin/time`. Both ran to the end but were voided by a d_cosim warning about the instance's
 output list, which was then corrected; the simulated circuit was the same. A clocked pair thus
