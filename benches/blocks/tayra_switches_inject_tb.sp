@@ -43,10 +43,6 @@ ROUT   ISRC  VSS   1T
 VIS    ISRC  IS    0
 CDRAIN IS    VSS   5f
 
-* the real source saturates at VDDA while S3 breaks before it makes
-DCLAMP IS    VDDA  DCLAMP
-.model DCLAMP D(is=1e-18)
-
 * self-heating is off because it stalls the step when S3 returns to V_BE2
 * at 3.6 V, and 60 nW heats nothing
 XQ2[7] VBE2 VBE2 VSS VSS npn13G2 Nx=1 selft=0
@@ -58,11 +54,15 @@ XQ2[2] VBE2 VBE2 VSS VSS npn13G2 Nx=1 selft=0
 XQ2[1] VBE2 VBE2 VSS VSS npn13G2 Nx=1 selft=0
 XQ2[0] VBE2 VBE2 VSS VSS npn13G2 Nx=1 selft=0
 
+* dump unit on its always-on leg, takes IS while S3 breaks
+IDUMP  VSS   DUMP  25n
+XQD    DUMP  DUMP  VSS VSS npn13G2 Nx=1 selft=0
+
 * ---------------------------------------------------------------------------
 * device under test
 * ---------------------------------------------------------------------------
 XCAP   VC1 VC2 VBE2 VSS  tayra_capbank
-XSW    VDDA VSS IS VC1 VC2 VBE2 S1 S2 ST2 ST1 ST0 MUX MUXB VIN  tayra_switches
+XSW    VDDA VSS IS VC1 VC2 VBE2 DUMP S1 S2 ST2 ST1 ST0 MUX MUXB VIN  tayra_switches
 
 * comparator PMOS input gate
 CCMP   VIN   VSS   20f
@@ -71,6 +71,7 @@ CCMP   VIN   VSS   20f
   set num_threads=1
   save v(VC1) v(VC2) v(VBE2) i(VIS)
   tran 10n 190u 0 50n
+  rusage all
   let vc2_diff = v(VC2)-v(VBE2)
 
   * capacitances from the charge intervals
