@@ -41,11 +41,11 @@ XBIAS    VDDA VSS EN_H PB PC tayra_bias
 XBJT     VDDA VSS PB PC KA_H
 +        SEL_H[8] SEL_H[7] SEL_H[6] SEL_H[5] SEL_H[4] SEL_H[3] SEL_H[2] SEL_H[1] SEL_H[0]
 +        SELB_H[8] SELB_H[7] SELB_H[6] SELB_H[5] SELB_H[4] SELB_H[3] SELB_H[2] SELB_H[1] SELB_H[0]
-+        VBE1 VBE2 IS tayra_bjt
++        VBE1 VBE2 IS DUMP tayra_bjt
 
 XCAPS    VC1 VC2 VBE2 VSS tayra_capbank
 
-XSWITCH  VDDA VSS IS VC1 VC2 VBE2 S1_H S2_H ST2_H ST1_H ST0_H MUX_H MUX_HB VIN
+XSWITCH  VDDA VSS IS VC1 VC2 VBE2 DUMP S1_H S2_H ST2_H ST1_H ST0_H MUX_H MUX_HB VIN
 +        tayra_switches
 
 XCOMP    VDDA VDDL VSS PB PC VIN VBE1 CHOP_H CHOP_HB CMP tayra_comparator
@@ -54,12 +54,14 @@ XCOMP    VDDA VDDL VSS PB PC VIN VBE1 CHOP_H CHOP_HB CMP tayra_comparator
 * Wire loads
 * ---------------------------------------------------------------------------
 
-* analog nets
+* analog nets; V_BE2 carries the bottom plate of C2's 74 units, about
+* 61,000 um2 of Metal5 over the substrate
 CWPB     PB       VSS  60f
 CWPC     PC       VSS  60f
 CWIS     IS       VSS  15f
 CWVBE1   VBE1     VSS  40f
-CWVBE2   VBE2     VSS  40f
+CWVBE2   VBE2     VSS  500f
+CWDUMP   DUMP     VSS  20f
 CWVC1    VC1      VSS  20f
 CWVC2    VC2      VSS  20f
 CWVIN    VIN      VSS  15f

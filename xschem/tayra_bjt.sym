@@ -41,5 +41,8 @@ B 5 97.5 17.5 102.5 22.5 {name=VBE2 dir=inout}
 L 7 80 40 100 40 {}
 T {IS} 75 34 0 1 0.2 0.2 {}
 B 5 97.5 37.5 102.5 42.5 {name=IS dir=out}
+L 7 80 60 100 60 {}
+T {DUMP} 75 54 0 1 0.2 0.2 {}
+B 5 97.5 57.5 102.5 62.5 {name=DUMP dir=inout}
 T {@symname} -60 145 0 0 0.25 0.25 {}
 T {@name} -60 -40 0 0 0.2 0.2 {}
