@@ -1,33 +1,39 @@
-tayra-duty mismatch, hold and one DEM cycle under one seed
+tayra-duty mismatch, hold, discarded pair and one DEM cycle under one seed
 * ---------------------------------------------------------------------------
 * mismatch.sp    untrimmed reading over one DEM cycle
 * ---------------------------------------------------------------------------
 
 .include $ROOT/spice/tayra_analog.spice
-.include $ROOT/benches/common/phase_drive.spice
-.include $ROOT/benches/common/sensor_sweep.spice
+.include $ROOT/benches/common/logic_drive.spice
+.include $ROOT/benches/common/sensor_drive.spice
 
-VBAT     BAT      0        {vdd}
+* ---------------------------------------------------------------------------
+* Supplies
+* ---------------------------------------------------------------------------
+
+VBAT     BAT      0        PWL(0 0 10u {vdd})
 RBAT     BAT      VDDA     10
 CBAT     VDDA     0        100p
-VLOGIC   LOGIC    0        {vddl}
+VLOGIC   LOGIC    0        PWL(0 0 5u {vddl})
 RLOGIC   LOGIC    VDDL     10
 CLOGIC   VDDL     0        100p
-XSWEEP   VDDA VDDL 0 CMP_BUF tayra_sweep_dem
-
-* second-order integration stalls at the comparator trip
-.option maxord=1
 
 .control
   set num_threads=1
-  save v(xsweep.xsensor.s1_h) v(xsweep.xsensor.s2_h) v(cmp_buf)
-  tran 100n 4228u 0 1u
-  let s1  = v(xsweep.xsensor.s1_h)
-  let s2  = v(xsweep.xsensor.s2_h)
-  let cmp = v(cmp_buf)
+  save v(xsensor.s1_h) v(xsensor.s2_h) v(cmp) v(valid_dem) v(word_dem)
+
+  * hold, the discarded pair and nine pairs, and the DEM word
+  tran 100n 2.9m 0 100n uic
+  rusage all
+
+  let s1        = v(xsensor.s1_h)
+  let s2        = v(xsensor.s2_h)
+  let cmp       = v(cmp)
+  let valid_dem = v(valid_dem)
+  let word_dem  = v(word_dem)
   set wr_singlescale
   set wr_vecnames
   option numdgt=12
-  wrdata mismatch.txt s1 s2 cmp
+  wrdata mismatch.txt s1 s2 cmp valid_dem word_dem
 .endc
 .end

@@ -92,6 +92,58 @@ none from an extracted layout or a model.
    bench stop the same way in their DEM cycles at tt. Open: the three rows
    stand in ``signoff/pending``.
 
+1.11 Cascode nodes dive at start-up
+   With the kit's default tolerances (trapezoidal rule, ``reltol`` 1e-3) the
+   conversion deck at tt, 27 °C stopped with "timestep too small" at
+   15.53 µs, 0.5 µs after EN, in every run of the first cut. The nodes
+   between each 30 µm long PMOS source and its cascode (``A1``, ``A2``,
+   ``NA1``, ``TAILC``, ``LOADC``) fell to −2.1 V and, with 1 GΩ from each
+   to VDDA, to −4.4 V, while PB fell by 1 V in 0.2 µs. Cause: the
+   quasi-static channel charge of a long source device is drawn from the
+   small node below it when PB moves fast, and the trapezoidal rule rings on
+   that stiff node. With ``method=gear`` the run passed start-up, but the
+   keep-alive's 60 µm source did the same to its own node (−3.6 V at
+   15.6 µs). Fix: ``method=gear``, and no source longer than 30 µm on PB.
+
+1.12 Comparator trips stop the solver
+   With ``method=gear`` and the default ``reltol``, the conversion deck at tt
+   stopped with "timestep too small" at a comparator trip whenever steps of
+   250 ns to 1 µs were allowed: at the first C1 trip (147 to 149 µs) with
+   1 µs and 500 ns, and at a later C1 trip (285.6, 560.6 or 698.1 µs) with
+   250 ns. Every stop names an array unit, and every retry down to 1e-18 s
+   fails as well, so once the first Newton step has failed the run does not
+   recover. These runs, all at tt, 27 °C on the schematic, narrowed it down:
+
+   - With the comparator's output cut from the logic the stop stays at the
+     first C1 trip, so the digital path is not the cause.
+   - The comparator alone, fed by its own bias cell, a 10 mV/µs ramp and a
+     V_BE1 from one unit, trips cleanly with 1 µs steps (246 time points).
+   - The comparator on a bias cell of its own, inside the sensor, still
+     stops at the first C1 trip, so PB and PC are not the path.
+   - With INN taken from an ideal 0.604 V instead of V_BE1 the C1 trips
+     pass and the run stops at the next C2 trip instead.
+   - A Gummel-Poon stand-in for npn13G2 stops at the same trip, so the VBIC
+     model is not the cause.
+   - A keep-alive of 100 nA in place of 25 nA (12.5 nA a unit in Φ2 instead
+     of 3 nA) still stops at the first C1 trip.
+
+   Cause: the comparator's kickback at its trip lands on V_BE1 through INN,
+   and on V_BE2 through the multiplexer, V_C2 and C2, and in the schematic
+   those nodes carry only about 50 and 100 fF, so the charge moves a
+   high-impedance npn13G2 node in one step further than Newton can follow.
+   Fix: a 1 pF reservoir on V_BE1 in ``tayra_bjt``, which moved the stop to
+   the next C2 trip, the bottom-plate load of C2 on V_BE2 (0.5 pF) among the
+   estimated wire loads, and steps of at most 100 ns. With these the
+   conversion deck ran to the end at tt at −20, 27 and 85 °C.
+
+1.13 d_cosim runs ahead of XSPICE at each trip
+   Every comparator trip logs "XSPICE time is behind vtime" from the
+   d_cosim instance, with the co-simulator up to 14 ns ahead of the analog
+   time. XSPICE backs the analog solution up to the comparator's threshold
+   crossing after the logic has seen the later clock edge. The cut test of
+   1.12 shows that it does not stop the solver, and the duty word still
+   agrees with the edges to 0.6 counts, so it is noted and left.
+
 2. Blocks
 =========
 

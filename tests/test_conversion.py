@@ -4,7 +4,7 @@
 
 import pytest
 
-from tayra.conversion import conversions, main, pairs, vbe2_figures, word_errors, words
+from tayra.conversion import conversions, main, pairs, word_errors, words
 from tayra.edges import EdgeError, read_table
 
 STEP = 10e-9
@@ -111,15 +111,3 @@ def test_too_few_pairs_fails(tmp_path):
     with pytest.raises(EdgeError):
         word_errors(found, [])
 
-
-def test_vbe2_figures(tmp_path):
-    path = synthetic(tmp_path / "run.txt", PHASES, TRUE_DUTY, 470e-6)
-    lines = path.read_text().splitlines()
-    # V_BE2 of 0.6 V that sags 30 uV per microsecond of time, a known drift
-    out = [lines[0] + " vbe2"] + [line + f" {0.6 - 30.0 * float(line.split()[0]):.12e}" for line in lines[1:]]
-    path.write_text("\n".join(out) + "\n")
-    table = read_table(path)
-    found = conversions(table, "s1", "s2", "cmp")
-    lowest, drift = vbe2_figures(table, found, "vbe2")
-    assert drift == pytest.approx(30.0 * 50e-6, rel=0.02)
-    assert lowest == pytest.approx(0.6 - 30.0 * table.time[-1], rel=1e-6)

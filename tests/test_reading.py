@@ -5,11 +5,17 @@
 import pytest
 
 from tayra.edges import EdgeError
-from tayra.reading import NOMINAL_DUTY_27C, main, sensitivity_c_per_v, shift_c, untrimmed_c
+from tayra.reading import main, measured_duty, sensitivity_c_per_v
+from tayra.scale import NOMINAL_DUTY_27C, shift_c, untrimmed_c
 
-from test_conversion import PHASES, synthetic
+from test_conversion import PHASES, TRUE_DUTY, synthetic
 
 DUTY_27C = 0.46
+
+# the discarded pair, then the measured one with its own duty
+SHIFTED = [(60e-6, 51e-6), (60.4e-6, 50.6e-6), (60e-6, 51.3e-6), (60.4e-6, 50.9e-6)]
+SHIFTED_DUTY = (51.3 + 50.9) / (60 + 60.4 + 51.3 + 50.9)
+AFTER_PAIRS = 570e-6
 
 
 def ptat(temp_c):
@@ -46,29 +52,58 @@ def test_duty_outside_zero_to_one_fails():
         shift_c(1.2, 0.46, 27.0)
 
 
+def test_measured_pair_is_the_one_after_the_discarded_pair(tmp_path):
+    path = synthetic(tmp_path / "run.txt", SHIFTED, SHIFTED_DUTY, AFTER_PAIRS)
+    # step edges sampled every 10 ns put each edge half a step late
+    assert measured_duty(path) == pytest.approx(SHIFTED_DUTY, abs=5e-5)
+    assert measured_duty(path) != pytest.approx(TRUE_DUTY, abs=5e-4)
+
+
+def test_word_that_disagrees_with_the_edges_fails(tmp_path):
+    counts = (120.4 + 102.2) * 8
+    path = synthetic(tmp_path / "run.txt", SHIFTED, SHIFTED_DUTY + 3.0 / counts, AFTER_PAIRS)
+    with pytest.raises(EdgeError, match="differs from the edge"):
+        measured_duty(path)
+    near = synthetic(tmp_path / "near.txt", SHIFTED, SHIFTED_DUTY + 2.0 / counts, AFTER_PAIRS)
+    assert measured_duty(near) == pytest.approx(SHIFTED_DUTY, abs=5e-5)
+
+
+def test_word_before_the_measured_pair_is_not_taken(tmp_path):
+    path = synthetic(tmp_path / "run.txt", SHIFTED, SHIFTED_DUTY, 250e-6)
+    with pytest.raises(EdgeError, match="no word"):
+        measured_duty(path)
+
+
 def test_ripple_shift_from_tables(tmp_path, capsys):
-    clean = synthetic(tmp_path / "clean.txt", PHASES[:2], 0.0, 1.0)
-    rippled = synthetic(tmp_path / "rippled.txt", [(60e-6, 51.3e-6), (60.4e-6, 50.9e-6)], 0.0, 1.0)
-    assert main(["ripple", str(clean), str(rippled)]) == 0
+    clean = synthetic(tmp_path / "clean.txt", PHASES, TRUE_DUTY, AFTER_PAIRS)
+    rippled = synthetic(tmp_path / "rippled.txt", SHIFTED, SHIFTED_DUTY, AFTER_PAIRS)
+    assert main(["shift", str(clean), str(rippled)]) == 0
     out = capsys.readouterr().out
     shift = float(out.split("shift_c = ")[1])
-    duty_clean = (51 + 50.6) / (60 + 60.4 + 51 + 50.6)
-    duty_rippled = (51.3 + 50.9) / (60 + 60.4 + 51.3 + 50.9)
-    assert shift == pytest.approx(300.15 * (duty_rippled - duty_clean) / duty_clean, rel=0.01)
+    assert shift == pytest.approx(300.15 * (SHIFTED_DUTY - TRUE_DUTY) / TRUE_DUTY, rel=0.01)
 
 
 def test_supply_needs_one_vdd_per_table(tmp_path, capsys):
-    table = synthetic(tmp_path / "a.txt", PHASES[:2], 0.0, 1.0)
+    table = synthetic(tmp_path / "a.txt", PHASES, TRUE_DUTY, AFTER_PAIRS)
     assert main(["supply", str(table), str(table), "--vdd", "2.2"]) == 1
     assert "sensitivity_c_per_v" not in capsys.readouterr().out
 
 
 def test_missing_table_fails(tmp_path, capsys):
-    assert main(["mismatch", str(tmp_path / "absent.txt"), "--pairs", "9"]) == 1
+    assert main(["mismatch", str(tmp_path / "absent.txt")]) == 1
     assert "reading_c" not in capsys.readouterr().out
 
 
-def test_wrong_pair_count_fails(tmp_path, capsys):
-    table = synthetic(tmp_path / "a.txt", PHASES, 0.0, 1.0)
-    assert main(["mismatch", str(table), "--pairs", "9"]) == 1
-    assert "2 pairs, expected 9" in capsys.readouterr().err
+def test_too_few_pairs_for_a_dem_cycle_fails(tmp_path, capsys):
+    path = synthetic(tmp_path / "a.txt", PHASES, TRUE_DUTY, AFTER_PAIRS)
+    text = path.read_text().replace("valid word", "valid_dem word_dem", 1)
+    path.write_text(text)
+    assert main(["mismatch", str(path)]) == 1
+    assert "2 pairs, the discarded one and 9 measured" in capsys.readouterr().err
+
+
+def test_pair_kind_prints_the_measured_duty(tmp_path, capsys):
+    path = synthetic(tmp_path / "run.txt", SHIFTED, SHIFTED_DUTY, AFTER_PAIRS)
+    assert main(["pair", str(path)]) == 0
+    duty = float(capsys.readouterr().out.split("duty = ")[1])
+    assert duty == pytest.approx(SHIFTED_DUTY, abs=5e-5)

@@ -3,8 +3,8 @@
 * ---------------------------------------------------------------------------
 
 * The control runs under d_cosim. Its analog controls leave through bridges
-* and kit 1.2 V buffers on VDDL, and the comparator output returns through a
-* buffer, its real logic load. The duty words are summed into one node each
+* and a source resistance, and the comparator output returns through a kit
+* 1.2 V buffer, its real logic load. The duty words are summed into one node each
 * (a fraction of one volt) for the measurement only.
 
 .subckt tayra_logic_drive VDDL VSS CLOCK RESET_N ENABLE CMP
@@ -25,32 +25,33 @@ ACTRL    [DCMP DEN DRESET CLOCK]
 +        tayra_ctrl
 .model tayra_ctrl d_cosim simulation="$ROOT/build/ctrl/tayra_ctrl_cosim.so"
 
-* analog controls
+* analog controls, each through 2 kohm with 2 ns edges
 AOUT     [O0 O1 O2 O3 O4 O5 O6 O7 O8 O9 O10 O11 O12 O13 O14 O15 O16 O17]
 +        [REN RS1 RS2 RST0 RST1 RST2 RKA RMUX RCHOP RSEL0 RSEL1 RSEL2 RSEL3 RSEL4 RSEL5 RSEL6 RSEL7 RSEL8]
 +        output_bridge
-* 5 ns edges: with 1 ns ones the kit buffers stalled the step at the first
-* clock after reset
-.model output_bridge dac_bridge(out_low=0 out_high={vddl} t_rise=5n t_fall=5n)
+.model output_bridge dac_bridge(out_low=0 out_high={vddl} t_rise=2n t_fall=2n)
 
-XBEN     EN     REN     VDDL VSS sg13g2_buf_1
-XBS1     S1     RS1     VDDL VSS sg13g2_buf_1
-XBS2     S2     RS2     VDDL VSS sg13g2_buf_1
-XBST0    ST0    RST0    VDDL VSS sg13g2_buf_1
-XBST1    ST1    RST1    VDDL VSS sg13g2_buf_1
-XBST2    ST2    RST2    VDDL VSS sg13g2_buf_1
-XBKA     KA     RKA     VDDL VSS sg13g2_buf_1
-XBMUX    MUX    RMUX    VDDL VSS sg13g2_buf_1
-XBCHOP   CHOP   RCHOP   VDDL VSS sg13g2_buf_1
-XBSEL0   SEL0   RSEL0   VDDL VSS sg13g2_buf_1
-XBSEL1   SEL1   RSEL1   VDDL VSS sg13g2_buf_1
-XBSEL2   SEL2   RSEL2   VDDL VSS sg13g2_buf_1
-XBSEL3   SEL3   RSEL3   VDDL VSS sg13g2_buf_1
-XBSEL4   SEL4   RSEL4   VDDL VSS sg13g2_buf_1
-XBSEL5   SEL5   RSEL5   VDDL VSS sg13g2_buf_1
-XBSEL6   SEL6   RSEL6   VDDL VSS sg13g2_buf_1
-XBSEL7   SEL7   RSEL7   VDDL VSS sg13g2_buf_1
-XBSEL8   SEL8   RSEL8   VDDL VSS sg13g2_buf_1
+* The source resistance stands in for the logic's output cells. Eighteen kit
+* buffers cost a fifth of the sensor's time per solver point and made every
+* control edge stiffer.
+RDEN     REN      EN       2k
+RDS1     RS1      S1       2k
+RDS2     RS2      S2       2k
+RDST0    RST0     ST0      2k
+RDST1    RST1     ST1      2k
+RDST2    RST2     ST2      2k
+RDKA     RKA      KA       2k
+RDMUX    RMUX     MUX      2k
+RDCHOP   RCHOP    CHOP     2k
+RDSEL0   RSEL0    SEL0     2k
+RDSEL1   RSEL1    SEL1     2k
+RDSEL2   RSEL2    SEL2     2k
+RDSEL3   RSEL3    SEL3     2k
+RDSEL4   RSEL4    SEL4     2k
+RDSEL5   RSEL5    SEL5     2k
+RDSEL6   RSEL6    SEL6     2k
+RDSEL7   RSEL7    SEL7     2k
+RDSEL8   RSEL8    SEL8     2k
 
 * strobes and words for the measurement
 AWORD    [O19 O20 O18 O21 O22 O23 O24 O25 O26 O27 O28 O29 O30 O31 O32 O33 O34 O35 O36]

@@ -17,7 +17,10 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from tayra.edges import EdgeError, Table, crossings, first_after, read_table, worst
+from tayra import switching
+from tayra.edges import (EdgeError, Table, crossings, first_after, midpoint, read_table,
+                         value_at, worst)
+from tayra.scale import untrimmed_c
 
 CLOCK_HZ = 8e6
 
@@ -66,12 +69,6 @@ class Word:
     duty: float
 
 
-def midpoint(values: list[float]) -> float:
-    low, high = min(values), max(values)
-    if high - low <= 0:
-        raise EdgeError("a logic column never switches")
-    return 0.5 * (low + high)
-
 
 def conversions(table: Table, s1: str, s2: str, cmp: str) -> list[Conversion]:
     """Every complete conversion, in order.
@@ -118,18 +115,6 @@ def words(table: Table, valid: str, word: str) -> list[Word]:
             if rise + WORD_SETTLE <= time[-1]]
 
 
-def value_at(time: list[float], values: list[float], when: float) -> float:
-    if not time[0] <= when <= time[-1]:
-        raise EdgeError(f"{when:.9g} s lies outside the transient")
-    for index in range(1, len(time)):
-        if time[index] >= when:
-            t0, t1 = time[index - 1], time[index]
-            if t1 == t0:
-                return values[index]
-            fraction = (when - t0) / (t1 - t0)
-            return values[index - 1] + fraction * (values[index] - values[index - 1])
-    return values[-1]
-
 
 def word_errors(found_pairs: list[Pair], found_words: list[Word],
                 clock_hz: float = CLOCK_HZ) -> list[float]:
@@ -147,22 +132,6 @@ def word_errors(found_pairs: list[Pair], found_words: list[Word],
     return errors
 
 
-VBE2_SETTLE = 1e-6
-
-
-def vbe2_figures(table: Table, found: list[Conversion], column: str) -> tuple[float, float]:
-    """Lowest V_BE2 from the first conversion on, and its largest change
-    across a C2 phase, from 1 us after S2 opens to the comparator trip.
-    Q2 then carries the full current through C2, so V_BE2 should not move."""
-    time, values = table.time, table.column(column)
-    start = found[0].start_c1
-    lowest = min(value for when, value in zip(time, values) if when >= start)
-    drift = max(abs(value_at(time, values, conversion.end_c2)
-                    - value_at(time, values, conversion.start_c2 + VBE2_SETTLE))
-                for conversion in found)
-    return lowest, drift
-
-
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(description="Pair duties and word error of a conversion run.")
     parser.add_argument("table", type=Path, help="wrdata table of the run")
@@ -171,7 +140,9 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--cmp", default="cmp")
     parser.add_argument("--valid", default="valid")
     parser.add_argument("--word", default="word")
-    parser.add_argument("--vbe2", default=None, help="V_BE2 column, for its figures")
+    parser.add_argument("--switching", action="store_true",
+                        help="also the switching figures, from columns is, vbe1, vbe2, pb, pc, "
+                             "st0, st1, st2, ka, mux and chop")
     parser.add_argument("--clock-hz", type=float, default=CLOCK_HZ)
     arguments = parser.parse_args(argv)
 
@@ -183,8 +154,8 @@ def main(argv: list[str] | None = None) -> int:
             raise EdgeError(f"{len(found_pairs)} complete pairs, at least two are needed")
         found_words = words(table, arguments.valid, arguments.word)
         errors = word_errors(found_pairs, found_words, arguments.clock_hz)
-        if arguments.vbe2:
-            vbe2_lowest, vbe2_drift = vbe2_figures(table, found, arguments.vbe2)
+        if arguments.switching:
+            figures = switching.figures(table, found, arguments.s1, arguments.s2, arguments.cmp)
     except EdgeError as error:
         print(f"conversion: {error}", file=sys.stderr)
         return 1
@@ -194,13 +165,11 @@ def main(argv: list[str] | None = None) -> int:
         print(f"pair{number}_t_dvbe_us = {pair.t_dvbe * 1e6 / 2:.4f}")
         print(f"pair{number}_duty = {pair.duty:.6f}")
     print(f"pair_step = {found_pairs[1].duty - found_pairs[0].duty:.3e}")
-    if arguments.vbe2:
-        print(f"vbe2_lowest_v = {vbe2_lowest:.4f}")
-        print(f"vbe2_drift_uv = {vbe2_drift * 1e6:.2f}")
     for word in found_words:
         print(f"word = {word.duty:.6f}")
-    from tayra.reading import untrimmed_c
-
+    if arguments.switching:
+        for name, value in figures.items():
+            print(f"{name} = {value:.4f}")
     print(f"duty = {found_pairs[-1].duty:.6f}")
     print(f"reading_c = {untrimmed_c(found_pairs[-1].duty):.3f}")
     print(f"word_error_counts = {abs(worst(errors)):.4f}")

@@ -119,3 +119,25 @@ def _is_number(text: str) -> bool:
     except ValueError:
         return False
     return True
+
+
+def midpoint(values: list[float]) -> float:
+    """Half-way level of a logic column."""
+    low, high = min(values), max(values)
+    if high - low <= 0:
+        raise EdgeError("a logic column never switches")
+    return 0.5 * (low + high)
+
+
+def value_at(time: list[float], values: list[float], when: float) -> float:
+    """Value at a time, interpolated linearly."""
+    if not time[0] <= when <= time[-1]:
+        raise EdgeError(f"{when:.9g} s lies outside the transient")
+    for index in range(1, len(time)):
+        if time[index] >= when:
+            t0, t1 = time[index - 1], time[index]
+            if t1 == t0:
+                return values[index]
+            fraction = (when - t0) / (t1 - t0)
+            return values[index - 1] + fraction * (values[index] - values[index - 1])
+    return values[-1]

@@ -1,12 +1,14 @@
 # ---------------------------------------------------------------------------
-# reading.py    temperature readings and shifts from duties
+# reading.py    duties and readings of bench runs under the logic
 # ---------------------------------------------------------------------------
 
-"""Readings from duties without a trim.
+"""Duty of the pairs that a bench run measures, checked against the logic.
 
-The duty is proportional to absolute temperature, so near a known
-temperature a duty change reads as dT = T_K * d(duty) / duty. An untrimmed
-reading uses one fixed nominal line through the origin in kelvin.
+Every bench runs the sensor under its logic from a rail ramp. The logic
+discards the first pair after en rises, so a run's measured pairs are the
+ones after it: one pair, or the nine of a DEM cycle. Their duty comes from
+summed edge times, and the logic's word for the same pairs must agree with
+it, else the run is void.
 """
 
 from __future__ import annotations
@@ -16,21 +18,46 @@ import itertools
 import sys
 from pathlib import Path
 
-from tayra.conversion import conversions, pairs
+from tayra.conversion import CLOCK_HZ, Pair, conversions, pairs, words
 from tayra.edges import EdgeError, read_table
+from tayra.scale import shift_c, untrimmed_c
 
-KELVIN = 273.15
-
-# Pair duty at 27 degC, 3.0 V, typical corner, schematic, without mismatch:
-# the nine units are then equal, so it is also the DEM cycle's duty.
-NOMINAL_DUTY_27C = 0.4546
+# the limit of the conversion row, in counts of the 8 MHz clock
+WORD_TOLERANCE_COUNTS = 2.5
+DEM_PAIRS = 9
 
 
-def shift_c(duty: float, reference: float, temp_c: float) -> float:
-    """Reading change in degC of duty against reference at temp_c."""
-    if not (0.0 < reference < 1.0 and 0.0 < duty < 1.0):
-        raise EdgeError(f"duties {duty} and {reference} must lie between 0 and 1")
-    return (temp_c + KELVIN) * (duty - reference) / reference
+def summed_duty(found: list[Pair]) -> float:
+    t_vbe = sum(pair.t_vbe for pair in found)
+    t_dvbe = sum(pair.t_dvbe for pair in found)
+    return t_dvbe / (t_vbe + t_dvbe)
+
+
+def measured_duty(path: Path, measured: int = 1, valid: str = "valid", word: str = "word",
+                  clock_hz: float = CLOCK_HZ) -> float:
+    """Duty of the measured pairs of one run, after the discarded first pair.
+
+    The word strobed after the last measured pair must match the edge-time
+    duty of those pairs to WORD_TOLERANCE_COUNTS clock counts.
+    """
+    table = read_table(path)
+    found = pairs(conversions(table, "s1", "s2", "cmp"))
+    if len(found) < 1 + measured:
+        raise EdgeError(f"{path}: {len(found)} pairs, the discarded one and {measured} "
+                        "measured are needed")
+    kept = found[1:1 + measured]
+    duty = summed_duty(kept)
+
+    end = kept[-1].end
+    later = [found_word for found_word in words(table, valid, word) if found_word.time > end]
+    if not later:
+        raise EdgeError(f"{path}: no word from the logic after the measured pairs")
+    counts = sum(pair.t_vbe + pair.t_dvbe for pair in kept) * clock_hz
+    error = (later[0].duty - duty) * counts
+    if abs(error) > WORD_TOLERANCE_COUNTS:
+        raise EdgeError(f"{path}: the logic's word {later[0].duty:.6f} differs from the edge "
+                        f"duty {duty:.6f} by {error:.2f} counts")
+    return duty
 
 
 def sensitivity_c_per_v(duties: dict[float, float], temp_c: float) -> float:
@@ -44,50 +71,40 @@ def sensitivity_c_per_v(duties: dict[float, float], temp_c: float) -> float:
     return worst
 
 
-def untrimmed_c(duty: float, nominal: float = NOMINAL_DUTY_27C) -> float:
-    """Reading in degC on the fixed nominal line."""
-    return shift_c(duty, nominal, 27.0) + 27.0
-
-
-def cycle_duty(path: Path, expected_pairs: int) -> float:
-    """Duty of all the pairs in one run, from summed edge times."""
-    found = pairs(conversions(read_table(path), "s1", "s2", "cmp"))
-    if len(found) != expected_pairs:
-        raise EdgeError(f"{path}: {len(found)} pairs, expected {expected_pairs}")
-    t_vbe = sum(pair.t_vbe for pair in found)
-    t_dvbe = sum(pair.t_dvbe for pair in found)
-    return t_dvbe / (t_vbe + t_dvbe)
-
-
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(description="Readings from sweep bench tables.")
-    parser.add_argument("kind", choices=["supply", "ripple", "mismatch"])
+    parser = argparse.ArgumentParser(description="Readings from bench tables.")
+    parser.add_argument("kind", choices=["pair", "supply", "shift", "mismatch"])
     parser.add_argument("tables", nargs="+", type=Path)
     parser.add_argument("--temp", type=float, default=27.0, help="temperature of the run, degC")
     parser.add_argument("--vdd", type=float, nargs="*", default=[],
                         help="supply of each table, for kind supply")
-    parser.add_argument("--pairs", type=int, default=1, help="pairs in each table")
     arguments = parser.parse_args(argv)
 
     try:
-        duties = [cycle_duty(table, arguments.pairs) for table in arguments.tables]
-        if arguments.kind == "supply":
-            if len(arguments.vdd) != len(duties):
+        if arguments.kind == "pair":
+            if len(arguments.tables) != 1:
+                raise EdgeError("give one table")
+            print(f"duty = {measured_duty(arguments.tables[0]):.6f}")
+        elif arguments.kind == "supply":
+            if len(arguments.vdd) != len(arguments.tables):
                 raise EdgeError("give one --vdd for each table")
+            duties = [measured_duty(table) for table in arguments.tables]
             for vdd, duty in zip(arguments.vdd, duties):
                 print(f"duty at {vdd:g} V: {duty:.6f}")
             figure = sensitivity_c_per_v(dict(zip(arguments.vdd, duties)), arguments.temp)
             print(f"sensitivity_c_per_v = {figure:.4f}")
-        elif arguments.kind == "ripple":
-            if len(duties) != 2:
-                raise EdgeError("give the clean table, then the rippled one")
-            print(f"duty clean {duties[0]:.6f}, rippled {duties[1]:.6f}")
-            print(f"shift_c = {abs(shift_c(duties[1], duties[0], arguments.temp)):.4f}")
+        elif arguments.kind == "shift":
+            if len(arguments.tables) != 2:
+                raise EdgeError("give the reference table, then the shifted one")
+            reference, shifted = (measured_duty(table) for table in arguments.tables)
+            print(f"duty reference {reference:.6f}, shifted {shifted:.6f}")
+            print(f"shift_c = {abs(shift_c(shifted, reference, arguments.temp)):.4f}")
         else:
-            if len(duties) != 1:
+            if len(arguments.tables) != 1:
                 raise EdgeError("give one table of a DEM cycle")
-            print(f"duty_dem = {duties[0]:.6f}")
-            print(f"reading_c = {untrimmed_c(duties[0]):.4f}")
+            duty = measured_duty(arguments.tables[0], DEM_PAIRS, "valid_dem", "word_dem")
+            print(f"duty_dem = {duty:.6f}")
+            print(f"reading_c = {untrimmed_c(duty):.4f}")
     except EdgeError as error:
         print(f"reading: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,156 @@
+# ---------------------------------------------------------------------------
+# test_switching.py    switching figures on a synthetic conversion
+# ---------------------------------------------------------------------------
+
+import pytest
+
+from tayra.conversion import conversions, main
+from tayra.edges import EdgeError, read_table
+from tayra.switching import (break_windows, events, figures, kick_v, stray_v, vbe2_dip_v,
+                             vbe2_settle_v)
+
+STEP = 10e-9
+HIGH = 3.0
+CLOCK = 125e-9
+
+# C1 start, C1 trip, C2 start, C2 trip of each conversion
+TIMES = [(20e-6, 80e-6, 100e-6, 150e-6), (170e-6, 230e-6, 250e-6, 300e-6)]
+END = 320e-6
+
+STRAY_ENTRY = 0.08      # V, IS against V_BE1 in the break before C1
+STRAY_LEAVE = 0.15      # V, in the break after the C1 trip
+STRAY_OUTSIDE = 0.5     # V, away from every break, which must not count
+DIP = 0.012             # V, V_BE2 below its Phi2 level after the C1 trip
+SETTLE_SLOPE = 5.0      # V/s over Phi3, so 10 uV in 2 us
+STARTUP_KICK = 0.1      # V on PB before the first conversion, which must not count
+
+
+def inside(t, start, end):
+    return start <= t < end
+
+
+def write(path, pb_kick=0.002, pc_kick=0.003):
+    rows = []
+    index = 0
+    while index * STEP <= END:
+        t = index * STEP
+        index += 1
+        s1 = s2 = HIGH
+        st0, st1, st2 = HIGH, 0.0, 0.0
+        cmp = ka = mux = chop = 0.0
+        is_offset = STRAY_OUTSIDE
+        vbe2 = 0.56
+        pb, pc = 2.0, 1.9
+        if t < 10e-6:
+            pb += STARTUP_KICK
+        for number, (c1, trip1, c2, trip2) in enumerate(TIMES):
+            if inside(t, c1 - 2 * CLOCK, trip1 + 3 * CLOCK):
+                ka = HIGH
+            if inside(t, trip1 + 3 * CLOCK, trip2 + 3 * CLOCK):
+                mux = HIGH
+            if number % 2 and inside(t, c1 - 3 * CLOCK, trip2 + 3 * CLOCK):
+                chop = HIGH
+            if inside(t, c1 - 2 * CLOCK, c1 - CLOCK):
+                st0 = 0.0
+                is_offset = STRAY_ENTRY
+            if inside(t, c1 - CLOCK, trip1 + 2 * CLOCK):
+                st0, st1 = 0.0, HIGH
+            if inside(t, trip1 + 2 * CLOCK, trip1 + 3 * CLOCK):
+                st0 = 0.0
+                is_offset = STRAY_LEAVE
+            if inside(t, c2 - 2 * CLOCK, c2 - CLOCK):
+                st2 = HIGH
+            if inside(t, c2 - CLOCK, trip2 + 3 * CLOCK):
+                st0, st2 = 0.0, HIGH
+            if inside(t, c1, trip1 + 3 * CLOCK):
+                s1 = 0.0
+            if inside(t, c2, trip2 + 2 * CLOCK):
+                s2 = 0.0
+            if inside(t, trip1, trip1 + 0.5e-6) or inside(t, trip2, trip2 + 0.5e-6):
+                cmp = 1.2
+            if inside(t, c1, trip1):
+                vbe2 = 0.52
+            if inside(t, trip1, trip1 + 1e-6):
+                vbe2 = 0.52 - DIP
+            if inside(t, trip1 + 1e-6, c2):
+                vbe2 = 0.56 + SETTLE_SLOPE * (t - trip1)
+            if inside(t, trip1, trip1 + 5e-6):
+                pb += pb_kick
+            if inside(t, trip2, trip2 + 5e-6):
+                pc += pc_kick
+        vbe1 = 0.6
+        rows.append(" ".join(f"{value:.12e}" for value in
+                             (t, s1, s2, cmp, st0, st1, st2, ka, mux, chop,
+                              vbe1 + is_offset, vbe1, vbe2, pb, pc)))
+    path.write_text("time s1 s2 cmp st0 st1 st2 ka mux chop is vbe1 vbe2 pb pc\n"
+                    + "\n".join(rows) + "\n")
+    return path
+
+
+@pytest.fixture(scope="module")
+def table(tmp_path_factory):
+    return read_table(write(tmp_path_factory.mktemp("switching") / "run.txt"))
+
+
+def test_break_windows_are_the_clocks_with_no_target(table):
+    windows = break_windows(table, ["st0", "st1", "st2"])
+    assert len(windows) == 4
+    for (start, end), (c1, trip1, _, _) in zip(windows[::2], TIMES):
+        assert start == pytest.approx(c1 - 2 * CLOCK, abs=2 * STEP)
+        assert end - start == pytest.approx(CLOCK, abs=2 * STEP)
+
+
+def test_stray_is_the_worst_break_and_ignores_the_rest(table):
+    windows = break_windows(table, ["st0", "st1", "st2"])
+    assert stray_v(table, "is", "vbe1", windows) == pytest.approx(STRAY_LEAVE, abs=1e-9)
+    assert stray_v(table, "is", "vbe1", windows[:1]) == pytest.approx(STRAY_ENTRY, abs=1e-9)
+
+
+def test_stray_keeps_its_size_when_is_lies_below(table):
+    windows = break_windows(table, ["st0", "st1", "st2"])
+    assert stray_v(table, "vbe1", "is", windows) == pytest.approx(STRAY_LEAVE, abs=1e-9)
+
+
+def test_no_break_fails(table):
+    with pytest.raises(EdgeError):
+        stray_v(table, "is", "vbe1", [])
+
+
+def test_vbe2_dip_below_its_phi2_level(table):
+    found = conversions(table, "s1", "s2", "cmp")
+    assert vbe2_dip_v(table, found, "vbe2") == pytest.approx(DIP, abs=1e-9)
+
+
+def test_vbe2_settle_over_the_last_two_microseconds(table):
+    found = conversions(table, "s1", "s2", "cmp")
+    assert vbe2_settle_v(table, found, "vbe2") == pytest.approx(SETTLE_SLOPE * 2e-6, rel=0.01)
+
+
+def test_kick_after_an_edge_and_not_before_the_first_conversion(table):
+    found = conversions(table, "s1", "s2", "cmp")
+    edges = events(table, ["s1", "s2", "st0", "st1", "st2", "cmp"], found[0].start_c1)
+    assert kick_v(table, "pb", edges) == pytest.approx(0.002, abs=1e-9)
+    assert kick_v(table, "pc", edges) == pytest.approx(0.003, abs=1e-9)
+
+
+def test_figures_pick_the_larger_kick_in_either_order(tmp_path):
+    for pb_kick, pc_kick in ((0.002, 0.003), (0.003, 0.002)):
+        table = read_table(write(tmp_path / f"run_{pb_kick}.txt", pb_kick, pc_kick))
+        found = conversions(table, "s1", "s2", "cmp")
+        assert figures(table, found)["bias_kick_mv"] == pytest.approx(3.0, abs=1e-6)
+
+
+def test_missing_column_fails(tmp_path):
+    path = write(tmp_path / "run.txt")
+    text = path.read_text().replace(" pc\n", " pcx\n", 1)
+    path.write_text(text)
+    table = read_table(path)
+    found = conversions(table, "s1", "s2", "cmp")
+    with pytest.raises(EdgeError, match="no column 'pc'"):
+        figures(table, found)
+
+
+def test_main_without_words_fails_before_printing(tmp_path, capsys):
+    path = write(tmp_path / "run.txt")
+    assert main([str(path), "--switching"]) == 1
+    assert "is_stray_mv" not in capsys.readouterr().out
