@@ -1,134 +1,158 @@
-tayra_bias start-up with its real loads, VDDA ramp and EN edges
+tayra_bias start-up in the analog core: VDDA ramp, EN edges and a supply step
 * ---------------------------------------------------------------------------
-* startup.sp    bias start-up from a VDDA ramp and EN edges
-* ---------------------------------------------------------------------------
-
-VSS    VSS    0      0
-
-* ---------------------------------------------------------------------------
-* Case 1: 10 us VDDA ramp to vdd, EN high
+* startup.sp    bias start-up with every load on PB and PC
 * ---------------------------------------------------------------------------
 
-VSUP1  SRC1   0      PWL(0 0  10u {vdd})
-RSUP1  SRC1   VDDA1  100
-XBIAS1 VDDA1 VSS VDDA1 PB1 PC1  tayra_bias
-CPB1   PB1    VSS    100f
-CPC1   PC1    VSS    100f
-XBJT1  VDDA1 VSS PB1 PC1 VSS
-+      VSS VSS VSS VSS VSS VSS VSS VSS VDDA1
-+      VDDA1 VDDA1 VDDA1 VDDA1 VDDA1 VDDA1 VDDA1 VDDA1 VSS
-+      VBE11 VBE21 IS1  tayra_bjt
-RIS1   IS1    VBE21  200k
-CBE11  VBE11  VSS    200f
+.include $ROOT/spice/tayra_analog.spice
+
+* Steps of at most 50 ns: longer ones, or the trapezoidal rule, stalled the
+* solver while VDDA passed 0.4 to 0.7 V and at some EN edges.
 
 * ---------------------------------------------------------------------------
-* Case 2: VDDA up to 2.2 V first, EN rises at 50 us
+* Case settings, set by alterparam before each run
 * ---------------------------------------------------------------------------
 
-VSUP2  SRC2   0      PWL(0 0  10u 2.2)
-RSUP2  SRC2   VDDA2  100
-VEN2   EN2    0      PWL(0 0  50u 0  50.05u 2.2)
-XBIAS2 VDDA2 VSS EN2 PB2 PC2  tayra_bias
-CPB2   PB2    VSS    100f
-CPC2   PC2    VSS    100f
-XBJT2  VDDA2 VSS PB2 PC2 VSS
-+      VSS VSS VSS VSS VSS VSS VSS VSS VDDA2
-+      VDDA2 VDDA2 VDDA2 VDDA2 VDDA2 VDDA2 VDDA2 VDDA2 VSS
-+      VBE12 VBE22 IS2  tayra_bjt
-RIS2   IS2    VBE22  200k
-CBE12  VBE12  VSS    200f
+.param vfirst  = {vdd}
+.param vsecond = {vdd}
+.param tstep   = 1
+.param ten     = 0
+.param tedge   = 5u
+
+* Bands of the final bias current, told apart by the corner's logic rail
+* (1.08, 1.2 or 1.32 V). Each spans the corner's current from -20 to 85 degC
+* with about 15% to spare.
+.param band_low  = {vddl < 1.14 ? 65n  : (vddl > 1.26 ? 82n  : 73n)}
+.param band_high = {vddl < 1.14 ? 120n : (vddl > 1.26 ? 150n : 135n)}
+.csparam band_low  = {band_low}
+.csparam band_high = {band_high}
+.csparam vdd = {vdd}
 
 * ---------------------------------------------------------------------------
-* Case 3: VDDA up to 3.6 V first, EN rises at 50 us
+* Supplies
 * ---------------------------------------------------------------------------
 
-VSUP3  SRC3   0      PWL(0 0  10u 3.6)
-RSUP3  SRC3   VDDA3  100
-VEN3   EN3    0      PWL(0 0  50u 0  50.05u 3.6)
-XBIAS3 VDDA3 VSS EN3 PB3 PC3  tayra_bias
-CPB3   PB3    VSS    100f
-CPC3   PC3    VSS    100f
-XBJT3  VDDA3 VSS PB3 PC3 VSS
-+      VSS VSS VSS VSS VSS VSS VSS VSS VDDA3
-+      VDDA3 VDDA3 VDDA3 VDDA3 VDDA3 VDDA3 VDDA3 VDDA3 VSS
-+      VBE13 VBE23 IS3  tayra_bjt
-RIS3   IS3    VBE23  200k
-CBE13  VBE13  VSS    200f
+* VDDL is up before VDDA ramps, so EN is high through the ramp of case 1.
+VBAT     BAT      0        PWL(0 0 10u 0 20u {vfirst} {tstep} {vfirst} {tstep+1u} {vsecond})
+RBAT     BAT      VDDA     10
+CBAT     VDDA     0        100p
+VLOGIC   LOGIC    0        PWL(0 0 5u {vddl})
+RLOGIC   LOGIC    VDDL     10
+CLOGIC   VDDL     0        100p
+
+* ---------------------------------------------------------------------------
+* Control inputs in the reset state
+* ---------------------------------------------------------------------------
+
+* SEL[0] high makes unit 0 Q1; S1, S2 and ST[0] are active low, so every
+* other input low closes S1 and S2 and puts S3 on V_BE2.
+VENABLE  ENABLE_S 0        PWL(0 0 {ten} 0 {ten+tedge} {vddl})
+RENABLE  ENABLE_S EN       1k
+VSELECT  SELECT_S 0        PWL(0 0 5u {vddl})
+RSELECT  SELECT_S SEL0     1k
+VLOW     LOW_S    0        0
+RLOW     LOW_S    LOW      1k
+
+XSENSOR  VDDA VDDL 0 EN LOW LOW LOW LOW LOW LOW LOW LOW
++        LOW LOW LOW LOW LOW LOW LOW LOW SEL0 CMP
++        tayra_analog
+
+* ---------------------------------------------------------------------------
+* Measurement aids
+* ---------------------------------------------------------------------------
+
+* Replicas of R1 and RS in tayra_bias, with the same geometry, give their
+* resistance at this corner and temperature.
+IREF     0        REF1     100n
+XRCORE   REF1     REF2     0        rppd w=1e-6 l=121e-6 m=1 b=19
+XRSENSE  REF2     0        0        rppd w=0.5e-6 l=48e-6 m=1 b=1
+
+* thermal voltage, to turn V_BE1 into the current delivered to Q1
+BUT      UT       0        V = 8.617333e-5*(temper + 273.15)
 
 .control
   set num_threads=1
-  save v(IS1) v(VBE21) v(xbias1.sus)
-  save v(IS2) v(VBE22) v(xbias2.sus)
-  save v(IS3) v(VBE23) v(xbias3.sus)
+  save v(xsensor.xbias.nr) v(xsensor.xbias.sus) v(xsensor.vbe1) v(REF1) v(REF2) v(UT)
 
-  * every case starts from all nodes at zero, since the operating point of
-  * unbiased npn13G2 units does not converge
-  tran 100n 350u uic
+  * ramp to vdd with EN high, EN at 2.2 V, EN at 3.6 V, step 3.6 to 2.2 V
+  let first  = vector(4)
+  let second = vector(4)
+  let step   = vector(4)
+  let enable = vector(4)
+  let edge   = vector(4)
+  let start  = vector(4)
+  compose first  values $&vdd 2.2 3.6 3.6
+  compose second values $&vdd 2.2 3.6 2.2
+  compose step   values 1 1 1 80u
+  compose enable values 0 50u 50u 0
+  compose edge   values 5u 2n 2n 5u
+  compose start  values 10u 50u 50u 80u
 
-  * band over corners and -20 to 85 C is 77 to 133 nA, so 60 to 170 nA is
-  * accepted and a bias stuck at zero is not
-  let band_low = 60n
-  let band_high = 170n
-  let startup_max = 1n
+  let worst = 0
+  let failed = 0
+  let index = 0
+  while index < 4
+    let case = index + 1
+    let value = first[index]
+    alterparam vfirst = $&value
+    let value = second[index]
+    alterparam vsecond = $&value
+    let value = step[index]
+    alterparam tstep = $&value
+    let value = enable[index]
+    alterparam ten = $&value
+    let value = edge[index]
+    alterparam tedge = $&value
+    reset
 
-  * case 1
-  let ibias_1 = (v(IS1) - v(VBE21))/200k
-  let isu_1 = v(xbias1.sus)/50k
-  meas tran ifinal_1 avg ibias_1 from=300u-10u to=300u
-  meas tran isufinal_1 avg isu_1 from=300u-10u to=300u
-  let ibias_na = ifinal_1*1e9
-  let startup_na = isufinal_1*1e9
-  echo "case1_ibias_na = $&ibias_na"
-  echo "case1_startup_branch_na = $&startup_na"
-  if (ifinal_1 > band_low) & (ifinal_1 < band_high) & (isufinal_1 < startup_max)
-    let deviation_1 = abs(ibias_1 - ifinal_1)/ifinal_1
-    meas tran tsettle_1 when deviation_1=0.05 cross=last from=0 to=300u
-    let settle_us = (tsettle_1 - 0)*1e6
-    echo "settle_us = $&settle_us"
-  else
-    * out of band or start-up still on, so a measure that cannot succeed voids the run
-    meas tran rejected_1 find ibias_1 at=1
-    let rejected = rejected_1
+    let t0 = start[index]
+    let tstop = t0 + 120u
+    let tfinal = tstop - 10u
+    tran 100n $&tstop 0 50n uic
+    rusage all
+
+    * core current through R1, delivered current from V_BE1, start-up branch
+    let rcore = (v(REF1) - v(REF2))/100n
+    let rsense = v(REF2)/100n
+    let icore = v(xsensor.xbias.nr)/rcore
+    let isu = v(xsensor.xbias.sus)/rsense
+    meas tran icore_final avg icore from=$&tfinal to=$&tstop
+    meas tran isu_final avg isu from=$&tfinal to=$&tstop
+    meas tran vbe_final avg v(xsensor.vbe1) from=$&tfinal to=$&tstop
+    let ibias_na = icore_final*1e9
+    let startup_na = isu_final*1e9
+    echo "case{$&case}_ibias_na = $&ibias_na"
+    echo "case{$&case}_startup_branch_na = $&startup_na"
+
+    if (icore_final > band_low) & (icore_final < band_high) & (abs(isu_final) < 1n)
+      let error_core = abs(icore/icore_final - 1)
+      let error_q1 = abs(exp((v(xsensor.vbe1) - vbe_final)/v(UT)) - 1)
+      * the larger of the two errors
+      let error = 0.5*(error_core + error_q1 + abs(error_core - error_q1))
+      meas tran error_max max error from=$&t0 to=$&tstop
+      if error_max > 0.05
+        meas tran t_settle when error=0.05 cross=last from=$&t0 to=$&tstop
+        let settle = (t_settle - t0)*1e6
+      else
+        let settle = 0
+      end
+      echo "case{$&case}_settle_us = $&settle"
+      if settle > worst
+        let worst = settle
+      end
+    else
+      let failed = 1
+      echo "case {$&case}: final bias current out of band or start-up branch still on"
+    end
+    let index = index + 1
   end
 
-  * case 2
-  let ibias_2 = (v(IS2) - v(VBE22))/200k
-  let isu_2 = v(xbias2.sus)/50k
-  meas tran ifinal_2 avg ibias_2 from=350u-10u to=350u
-  meas tran isufinal_2 avg isu_2 from=350u-10u to=350u
-  let ibias_na = ifinal_2*1e9
-  let startup_na = isufinal_2*1e9
-  echo "case2_ibias_na = $&ibias_na"
-  echo "case2_startup_branch_na = $&startup_na"
-  if (ifinal_2 > band_low) & (ifinal_2 < band_high) & (isufinal_2 < startup_max)
-    let deviation_2 = abs(ibias_2 - ifinal_2)/ifinal_2
-    meas tran tsettle_2 when deviation_2=0.05 cross=last from=50u to=350u
-    let settle_us = (tsettle_2 - 50u)*1e6
+  if failed = 0
+    let settle_us = worst
     echo "settle_us = $&settle_us"
   else
-    * out of band or start-up still on, so a measure that cannot succeed voids the run
-    meas tran rejected_2 find ibias_2 at=1
-    let rejected = rejected_2
-  end
-
-  * case 3
-  let ibias_3 = (v(IS3) - v(VBE23))/200k
-  let isu_3 = v(xbias3.sus)/50k
-  meas tran ifinal_3 avg ibias_3 from=350u-10u to=350u
-  meas tran isufinal_3 avg isu_3 from=350u-10u to=350u
-  let ibias_na = ifinal_3*1e9
-  let startup_na = isufinal_3*1e9
-  echo "case3_ibias_na = $&ibias_na"
-  echo "case3_startup_branch_na = $&startup_na"
-  if (ifinal_3 > band_low) & (ifinal_3 < band_high) & (isufinal_3 < startup_max)
-    let deviation_3 = abs(ibias_3 - ifinal_3)/ifinal_3
-    meas tran tsettle_3 when deviation_3=0.05 cross=last from=50u to=350u
-    let settle_us = (tsettle_3 - 50u)*1e6
-    echo "settle_us = $&settle_us"
-  else
-    * out of band or start-up still on, so a measure that cannot succeed voids the run
-    meas tran rejected_3 find ibias_3 at=1
-    let rejected = rejected_3
+    * a measure that cannot succeed voids the run, so the row fails
+    meas tran rejected find v(xsensor.xbias.nr) at=1
+    let rejected_na = rejected*1e9
   end
 .endc
 .end
