@@ -27,7 +27,7 @@ CLOGIC   VDDL     0        100p
 .control
   set num_threads=1
   save v(xsensor.s1_h) v(xsensor.s2_h) v(cmp) v(valid) v(word)
-  save v(xsensor.is) v(xsensor.vbe1) v(xsensor.vbe2) v(xsensor.pb) v(xsensor.pc)
+  save v(xsensor.is) v(xsensor.vbe1) v(xsensor.vbe2) v(xsensor.pb) v(xsensor.pc) v(vdda)
   save v(xsensor.st0_h) v(xsensor.st1_h) v(xsensor.st2_h) v(xsensor.ka_h)
   save v(xsensor.mux_h) v(xsensor.chop_h)
 
@@ -51,9 +51,10 @@ CLOGIC   VDDL     0        100p
   let ka    = v(xsensor.ka_h)
   let mux   = v(xsensor.mux_h)
   let chop  = v(xsensor.chop_h)
+  let supply = v(vdda)
   set wr_singlescale
   set wr_vecnames
   option numdgt=12
-  wrdata conversion.txt s1 s2 cmp valid word is vbe1 vbe2 pb pc st0 st1 st2 ka mux chop
+  wrdata conversion.txt s1 s2 cmp valid word is vbe1 vbe2 pb pc supply st0 st1 st2 ka mux chop
 .endc
 .end

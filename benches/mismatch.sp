@@ -23,7 +23,7 @@ CLOGIC   VDDL     0        100p
   save v(xsensor.s1_h) v(xsensor.s2_h) v(cmp) v(valid_dem) v(word_dem)
 
   * hold, the discarded pair and nine pairs, and the DEM word
-  tran 100n 2.9m 0 100n uic
+  tran 100n 3.2m 0 100n uic
   rusage all
 
   let s1        = v(xsensor.s1_h)

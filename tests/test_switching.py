@@ -29,6 +29,10 @@ def inside(t, start, end):
     return start <= t < end
 
 
+DROOP = 0.002           # V, a supply droop that PB and PC follow, which must not count
+INJECTION = 0.001       # V on V_BE2 as S3 reaches for V_C2, which must not count
+
+
 def write(path, pb_kick=0.002, pc_kick=0.003):
     rows = []
     index = 0
@@ -40,7 +44,12 @@ def write(path, pb_kick=0.002, pc_kick=0.003):
         cmp = ka = mux = chop = 0.0
         is_offset = STRAY_OUTSIDE
         vbe2 = 0.56
+        supply = 3.0
         pb, pc = 2.0, 1.9
+        if inside(t, 40e-6, 45e-6):
+            supply -= DROOP
+            pb -= DROOP
+            pc -= DROOP
         if t < 10e-6:
             pb += STARTUP_KICK
         for number, (c1, trip1, c2, trip2) in enumerate(TIMES):
@@ -74,6 +83,8 @@ def write(path, pb_kick=0.002, pc_kick=0.003):
                 vbe2 = 0.52 - DIP
             if inside(t, trip1 + 1e-6, c2):
                 vbe2 = 0.56 + SETTLE_SLOPE * (t - trip1)
+            if inside(t, c2 - 2 * CLOCK, c2):
+                vbe2 += INJECTION
             if inside(t, trip1, trip1 + 5e-6):
                 pb += pb_kick
             if inside(t, trip2, trip2 + 5e-6):
@@ -81,8 +92,8 @@ def write(path, pb_kick=0.002, pc_kick=0.003):
         vbe1 = 0.6
         rows.append(" ".join(f"{value:.12e}" for value in
                              (t, s1, s2, cmp, st0, st1, st2, ka, mux, chop,
-                              vbe1 + is_offset, vbe1, vbe2, pb, pc)))
-    path.write_text("time s1 s2 cmp st0 st1 st2 ka mux chop is vbe1 vbe2 pb pc\n"
+                              vbe1 + is_offset, vbe1, vbe2, pb, pc, supply)))
+    path.write_text("time s1 s2 cmp st0 st1 st2 ka mux chop is vbe1 vbe2 pb pc supply\n"
                     + "\n".join(rows) + "\n")
     return path
 
@@ -129,8 +140,15 @@ def test_vbe2_settle_over_the_last_two_microseconds(table):
 def test_kick_after_an_edge_and_not_before_the_first_conversion(table):
     found = conversions(table, "s1", "s2", "cmp")
     edges = events(table, ["s1", "s2", "st0", "st1", "st2", "cmp"], found[0].start_c1)
-    assert kick_v(table, "pb", edges) == pytest.approx(0.002, abs=1e-9)
-    assert kick_v(table, "pc", edges) == pytest.approx(0.003, abs=1e-9)
+    assert kick_v(table, "pb", edges, "supply") == pytest.approx(0.002, abs=1e-9)
+    assert kick_v(table, "pc", edges, "supply") == pytest.approx(0.003, abs=1e-9)
+
+
+def test_kick_is_taken_against_the_supply(table):
+    found = conversions(table, "s1", "s2", "cmp")
+    edges = [found[0].start_c1 - 1e-6, 40e-6 - 1e-6]
+    assert kick_v(table, "pb", edges, "supply") == pytest.approx(0.0, abs=1e-9)
+    assert kick_v(table, "pb", edges) == pytest.approx(DROOP, abs=1e-9)
 
 
 def test_figures_pick_the_larger_kick_in_either_order(tmp_path):
@@ -142,7 +160,7 @@ def test_figures_pick_the_larger_kick_in_either_order(tmp_path):
 
 def test_missing_column_fails(tmp_path):
     path = write(tmp_path / "run.txt")
-    text = path.read_text().replace(" pc\n", " pcx\n", 1)
+    text = path.read_text().replace(" pc ", " pcx ", 1)
     path.write_text(text)
     table = read_table(path)
     found = conversions(table, "s1", "s2", "cmp")

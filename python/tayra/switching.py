@@ -19,9 +19,8 @@ from tayra.edges import EdgeError, Table, crossings, midpoint, value_at
 if TYPE_CHECKING:
     from tayra.conversion import Conversion
 
-# Phi3 ends two clocks before S2 opens (ENTER_C2_BOTH, ENTER_C2_STEER).
-PHI3_END_BEFORE_S2 = 250e-9
 SETTLE_SPAN = 2e-6
+EDGE_GUARD = 20e-9
 
 LEVEL_BEFORE_TRIP = 100e-9
 
@@ -91,14 +90,26 @@ def vbe2_dip_v(table: Table, found: list[Conversion], column: str) -> float:
     return worst
 
 
-def vbe2_settle_v(table: Table, found: list[Conversion], column: str) -> float:
-    """Largest change of V_BE2 over the last 2 us of Phi3."""
+def vbe2_settle_v(table: Table, found: list[Conversion], column: str,
+                  steer_c2: str = "st2") -> float:
+    """Largest change of V_BE2 over the last 2 us of Phi3.
+
+    Phi3 ends where S3 first reaches for V_C2 (its C2 line rises, while S2
+    still holds V_C2 at V_BE2); the window stops just short of that edge, so
+    none of its injection is counted.
+    """
     if not found:
         raise EdgeError("no conversion to take V_BE2 from")
     time, values = table.time, table.column(column)
+    steer = table.column(steer_c2)
+    reaches = crossings(time, steer, midpoint(steer), "rise")
     worst = 0.0
     for conversion in found:
-        end = conversion.start_c2 - PHI3_END_BEFORE_S2
+        before = [edge for edge in reaches if conversion.end_c1 < edge <= conversion.start_c2]
+        if not before:
+            raise EdgeError(f"S3 never reaches for V_C2 in the conversion at "
+                            f"{conversion.start_c1:.9g} s")
+        end = before[-1] - EDGE_GUARD
         start = end - SETTLE_SPAN
         if start <= conversion.end_c1:
             raise EdgeError(f"Phi3 of the conversion at {conversion.start_c1:.9g} s is shorter "
@@ -129,10 +140,17 @@ def events(table: Table, columns: list[str], after: float) -> list[float]:
     return merged
 
 
-def kick_v(table: Table, column: str, edges: list[float], window: float = KICK_WINDOW) -> float:
+def kick_v(table: Table, column: str, edges: list[float], reference: str | None = None,
+           window: float = KICK_WINDOW) -> float:
     """Largest move of a bias line after an edge, against its value just
-    before the edge, up to the next edge or the end of the window."""
+    before the edge, up to the next edge or the end of the window.
+
+    With a reference column the line is taken against it: PB and PC are
+    measured from VDDA, which the mirrors' sources sit on.
+    """
     time, values = table.time, table.column(column)
+    if reference is not None:
+        values = [value - base for value, base in zip(values, table.column(reference))]
     worst = 0.0
     for index, edge in enumerate(edges):
         before = value_at(time, values, max(time[0], edge - EVENT_MERGE))
@@ -155,7 +173,7 @@ def figures(table: Table, found: list[Conversion], s1: str = "s1", s2: str = "s2
     return {
         "is_stray_mv": 1e3 * stray_v(table, "is", "vbe1", windows),
         "vbe2_dip_mv": 1e3 * vbe2_dip_v(table, found, "vbe2"),
-        "bias_kick_mv": 1e3 * max(kick_v(table, "pb", edges),
-                                  kick_v(table, "pc", edges)),
+        "bias_kick_mv": 1e3 * max(kick_v(table, "pb", edges, "supply"),
+                                  kick_v(table, "pc", edges, "supply")),
         "vbe2_settle_uv": 1e6 * vbe2_settle_v(table, found, "vbe2"),
     }
