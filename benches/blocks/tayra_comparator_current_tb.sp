@@ -50,10 +50,11 @@ CLOAD  OUT  VSS  10f
 
 .control
   set num_threads=1
-  save i(VSENSE) i(VDDL) v(OUT) v(PB) v(PC) i(VPB) i(VPC) v(xdut.TAIL) v(xdut.TAILC) v(CELLA)
+  save i(VSENSE) i(VDDL) v(OUT) v(PB) v(PC) i(VPB) i(VPC) v(xdut.TAIL) v(CELLA)
 
   * averages over a ramp, a crossing, a reset and a chopper swap
   tran 20n 80u
+  rusage all
   meas tran supply_avg avg i(VSENSE) from=5u to=80u
   meas tran logic_avg avg i(VDDL) from=5u to=80u
   meas tran supply_quiet avg i(VSENSE) from=20u to=40u
@@ -66,11 +67,8 @@ CLOAD  OUT  VSS  10f
 
   * headroom of the tail source at the crossing
   let tail_drop = v(CELLA) - v(xdut.TAIL)
-  let source_drop = v(CELLA) - v(xdut.TAILC)
   meas tran headroom find tail_drop at=50u
-  meas tran source_vds find source_drop at=50u
   echo "tail_headroom_v = $&headroom"
-  echo "tail_source_vds_v = $&source_vds"
 
   * gate capacitance on PB and PC at 10 kHz
   op

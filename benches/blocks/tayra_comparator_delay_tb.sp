@@ -56,11 +56,16 @@ CLOAD  OUT  VSS  10f
 .control
   set num_threads=1
   save v(INP) v(INN) v(OUT)
+  set labels = ( v2v2 v3v6 )
+  let index = 0
   foreach vdda 2.2 3.6
+    let index = index + 1
+    set label = $labels[$&index]
     alter VDDA dc = $vdda
     alter VCHOP pwl = [ 0 0  80u 0  80.01u $vdda  160u $vdda  160.01u 0  220u 0  220.01u $vdda ]
     alter VCHOPB pwl = [ 0 $vdda 80u $vdda 80.01u 0  160u 0  160.01u $vdda  220u $vdda  220.01u 0 ]
     tran 20n 272u
+    rusage all
     let diff = v(INP) - v(INN)
     meas tran cross1 when diff=0 rise=1
     meas tran cross2 when diff=0 rise=2
@@ -74,10 +79,10 @@ CLOAD  OUT  VSS  10f
     let c2_chop1 = (edge2 - cross2)/1n
     let c1_chop0 = (edge3 - cross3)/1n
     let c1_chop1 = (edge4 - cross4)/1n
-    echo "delay_c2_chop0_ns_$vdda = $&c2_chop0"
-    echo "delay_c2_chop1_ns_$vdda = $&c2_chop1"
-    echo "delay_c1_chop0_ns_$vdda = $&c1_chop0"
-    echo "delay_c1_chop1_ns_$vdda = $&c1_chop1"
+    echo "delay_c2_chop0_ns_$label = $&c2_chop0"
+    echo "delay_c2_chop1_ns_$label = $&c2_chop1"
+    echo "delay_c1_chop0_ns_$label = $&c1_chop0"
+    echo "delay_c1_chop1_ns_$label = $&c1_chop1"
 
     * one clean edge a crossing, seven in all (the last ramp ends high)
     let high = v(OUT) gt 0.6
@@ -85,7 +90,7 @@ CLOAD  OUT  VSS  10f
     let later = high[1,points-1]
     let earlier = high[0,points-2]
     let edges = mean(abs(later - earlier)) * (points - 1)
-    echo "output_edges_$vdda = $&edges"
+    echo "output_edges_$label = $&edges"
     destroy all
   end
 .endc

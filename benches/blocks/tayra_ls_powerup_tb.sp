@@ -1,4 +1,4 @@
-tayra_ls state while VDDL is absent, then VDDL ramped with IN low
+tayra_ls state while VDDL is absent, VDDL ramped with IN low, and VDDL lost with IN high
 * ---------------------------------------------------------------------------
 * tayra_ls_powerup_tb.sp    defined state without the logic rail
 * ---------------------------------------------------------------------------
@@ -26,7 +26,7 @@ VLEVELL  LEVELL  0  {vddl}
 * ---------------------------------------------------------------------------
 * driver held low, as the logic in reset
 * ---------------------------------------------------------------------------
-VDATA  DATA  VSS  0
+VDATA  DATA  VSS  PWL(0 0  1 0)
 XDRV   IN  DATA  VDDL VSS  sg13g2_buf_1
 
 * ---------------------------------------------------------------------------
@@ -55,6 +55,7 @@ COUTB  OUTB  VSS  100f
     alter VDDA pwl = [ 0 0 $&up $analog ]
     alter VDDL pwl = [ 0 0 $&logic_start 0 $&logic_end $logic ]
     tran 10n $&stop
+    rusage all
     meas tran out_max max v(OUT)
     meas tran outb_min min v(OUTB) from=$&up to=$&stop
     let absent_from = logic_start - 20u
@@ -69,5 +70,33 @@ COUTB  OUTB  VSS  100f
     echo "vdda_current_vddl_present_pa_ramp$ramp = $&present_pa"
     destroy all
   end
+
+  * VDDL removed while IN is high: the channel must fall to OUT low
+  alter VDDA pwl = [ 0 0 10u $analog ]
+  alter VDDL pwl = [ 0 0 20u 0 30u $logic 100u $logic 110u 0 ]
+  alter VDATA pwl = [ 0 0 40u 0 40.005u $logic ]
+  save v(OUT) v(OUTB) v(VDDA) i(VDDA)
+  tran 10n 300u 0 1u
+  rusage all
+  let half = $analog / 2
+  meas tran out_up find v(OUT) at=99u
+  meas tran up_supply avg i(VDDA) from=60u to=99u
+  let release = 0
+  meas tran release when v(OUT)=half fall=1 from=100u
+  meas tran out_end find v(OUT) at=300u
+  meas tran outb_end find v(OUTB) at=300u
+  meas tran lost_supply avg i(VDDA) from=200u to=300u
+  if out_up lt half or release le 0
+    echo "error: the channel was not high with VDDL up, or did not fall without it"
+    quit 1
+  end
+  let up_pa = -up_supply/1p
+  let release_us = (release - 100u)/1u
+  let lost_pa = -lost_supply/1p
+  echo "vdda_current_vddl_up_in_high_pa = $&up_pa"
+  echo "out_fall_after_vddl_starts_falling_us = $&release_us"
+  echo "out_after_vddl_lost_v = $&out_end"
+  echo "outb_after_vddl_lost_v = $&outb_end"
+  echo "vdda_current_vddl_lost_pa = $&lost_pa"
 .endc
 .end
