@@ -133,8 +133,8 @@ none from an extracted layout or a model.
    high-impedance npn13G2 node in one step further than Newton can follow.
    Fix: a 1 pF reservoir on V_BE1 in ``tayra_bjt``, which moved the stop to
    the next C2 trip, the bottom-plate load of C2 on V_BE2 (0.5 pF) among the
-   estimated wire loads, and steps of at most 100 ns. With these the
-   conversion deck ran to the end at tt at −20, 27 and 85 °C.
+   estimated wire loads, the comparator on a local copy of its bias (2.6),
+   and steps of at most 100 ns.
 
 1.13 d_cosim runs ahead of XSPICE at each trip
    Every comparator trip logs "XSPICE time is behind vtime" from the
@@ -143,6 +143,26 @@ none from an extracted layout or a model.
    crossing after the logic has seen the later clock edge. The cut test of
    1.12 shows that it does not stop the solver, and the duty word still
    agrees with the edges to 0.6 counts, so it is noted and left.
+
+1.14 Control edges stop the solver at the fast corner
+   With the bridges of the 18 controls at 2 ns edges, the conversion deck
+   at fast, 85 °C stopped at 87.0645 µs, on the first Φ1 to Φ2 edge (KA
+   rises and S3 breaks), with nothing in the circuit moving and with steps
+   of 100 or 50 ns alike. A copy of the kit's npn13G2 without its 21.5 fF
+   substrate capacitor stopped at the same point. With 5 ns edges the run
+   went through. The first cut had met the same limit with kit buffers
+   (1.7). Fix: the bridges keep 5 ns edges.
+
+1.15 Floating cascode nodes at power-down
+   With EN low, PB and PC sit at VDDA, so every node between a PB-gated
+   source and its PC-gated cascode floats. When the start-up pulls PC down
+   they are coupled several volts below ground (1.11). The start-up of
+   ``tayra_bias`` now moves PB and PC with mirrored currents instead of a
+   switch (2.5), and a 1 pF capacitor from PB to VDDA slows PB further. At
+   fast, −20 °C, with 2 ns bridge edges, the conversion deck stopped at
+   1.7 µs of the rail ramp with no decoupling and at 16.6 µs with 1 pF on
+   PB and 0.3 pF on PC, and ran through with 1 pF on PB alone, so PC has
+   no decoupling.
 
 2. Blocks
 =========
@@ -153,7 +173,9 @@ none from an extracted layout or a model.
    gave 332 ns but about 10 mV σ of offset. Fix: the mirror returned to
    w=1u l=2u with the six-unit tail, 535 ns and offsets within ±7 mV over five
    seeds (``benches/blocks/tayra_comparator_delay_tb.sp``,
-   ``tayra_comparator_offset_tb.sp``, tt).
+   ``tayra_comparator_offset_tb.sp``, tt). With the local bias copy of 2.10
+   the same decks give 533 ns at 2.2 V and offsets from −13.2 to 10.8 mV
+   over the five seeds, which chopping cancels to 0.075 mV.
 
 2.2 Switch netlist
    ``tayra_switches`` failed to netlist (xschem exit code 10). Cause: control
@@ -164,37 +186,80 @@ none from an extracted layout or a model.
    the break-before-make gap. Fix: a clamp diode to VDDA in the bench, as the
    real cascode cannot rise above VDDA. C2_eff read 25 fF high with a 1 GΩ
    source resistance; it now uses 1 TΩ from a DC sweep of the kit's cascode.
+   With S3's dump (2.8) IS no longer floats, and the clamp is gone.
 
 2.4 Start-up injector of the bias
-   The start-up injector pulled PB too far, giving a five to seven times
-   overshoot and a slow tail, about 20 µs of settling. A weaker injector and a
-   stronger clear device did not help. Accepted: the startup row is met
-   (18.0 µs at tt, ``signoff sim signoff/tayra.toml startup --corner tt``).
+   The first cut's start-up injector pulled PB too far, giving a five to
+   seven times overshoot and a slow tail. The slow mode is set by about
+   3.5 pF of mirror gates on PB against the strong-inversion MP2, a time
+   constant of 7 to 9 µs. Fix: a four times narrower core NMOS, so NG is
+   fast, and an injection that hands over in proportion to the core's
+   current (2.5).
 
 2.5 Bias after a fast supply drop
-   At fast, −20 °C, a drop of VDDA from 3.6 to 2.2 V in 1 µs turned the bias
-   off until VDDA rose again (``benches/blocks/tayra_bias_tran_tb.sp``).
-   Cause: the start-up acts only on a rising VDDA or EN. A 1 pF capacitor from
-   PB to VDDA restarted it but slowed settling to 35 µs and was removed. Open.
+   At fast, −20 °C, a drop of VDDA from 3.6 to 2.2 V in 1 µs turned the
+   first cut's bias off, because its start-up acted only on a rising VDDA
+   or EN. Fix: a start-up that holds in DC. An always-on bleed (a 0.3/600 µm
+   PMOS) is mirrored into PB and PC while the core is off, and a device on
+   NG takes the bleed away once the core runs, so the injection falls off
+   smoothly. The bleed's own channel charge pulled the start-up node to
+   −0.3 V during a 10 µs ramp until an NMOS diode isolated it, and it drew
+   52 to 72 nA in power-down until a switch on EN blocked it. The startup
+   bench's step case covers it at every corner.
 
 2.6 Level shifter with VDDL lost
-   A level shifter whose input is high when VDDL falls keeps OUT high until
-   VDDA cycles, because the zero-current latch is set only at VDDA power-up.
-   Open.
+   A level shifter whose input was high when VDDL fell kept OUT high until
+   VDDA cycled. Fix: a diode-connected 0.3/100 µm PMOS feeds a 0.3/20 µm
+   PMOS gated by VDDL into HIGHB, which pulls the channel to OUT low within
+   8.7 µs once VDDL is gone. A 0.3/50 µm release device stalled gear at the
+   first edge. The release draws 1.4 nA from VDDA per channel with its input
+   high while VDDL is up (tt, 3.0 V, 27 °C), because no stack referenced to
+   VDDA can tell VDDL from VDDA over the supply range; a three-device stack
+   that drew 6 pA stalled for 3 ms at slow, 2.1 V, −20 °C.
 
 2.7 V_BE2 dips when the multiplexer switches
-   In the conversion bench at tt, V_BE2 fell to 0.23 V after the end of Φ4
-   and recovered through Φ1, and it still moved by about 0.2 mV across the
-   following Φ4 (R5 asks for 20 µV). Cause: MUX and MUXB come from one
-   level shifter and cross together, so for a moment both transmission
-   gates conduct while S1 and S2 are closed, which ties V_BE2 through S2, the
-   multiplexer and S1 to VSS. Attempt 1: a break-before-make generator in
-   ``tayra_switches`` (two NOR gates, each fed back through two inverters).
-   It works in principle, but the floating multiplexer output made the solver
-   crawl (8.5 min of CPU to reach 215 µs of a trim point), so it was taken
-   out. Open. The same run also used the KLU solver, which later proved to
-   crawl at that transition by itself (1.9 above), so the attempt must be
-   repeated without KLU.
+   In the first cut V_BE2 fell to 0.23 V after the end of Φ4, because MUX
+   and MUXB come from one level shifter and cross together, so both
+   transmission gates conducted while S1 and S2 were closed. Fix: cross-
+   coupled NOR gates on MUX and MUXB. A symmetric pair sat with both outputs
+   near 1.1 V through the whole rail ramp, because the µs steps of the
+   implicit integration held the unstable state; the C2-side gate is now
+   pulled up from the MUX line, so the C1 path wins with both lines low.
+
+2.8 S3's dump made before it broke
+   With the S3 lines driving the target gates directly, the dump closed
+   while a target was still on. At Φ1 to Φ2 DUMP was pulled from 0.610 to
+   0.568 V within 0.5 ns through IS into V_C1, and at Φ2 to Φ3 V_BE2 jumped
+   21 mV. Fix: the three target gates are enabled through transmission gates
+   only once a skewed inverter of the dump's NOR has risen.
+
+2.9 S2 injection
+   At 1 µm width, S2 left V_BE2 15.8 mV below its Φ2 level when it opened
+   (fast, −20 °C, 3.6 V). Fix: S2 at minimum width, 0.05 mV; its 18 kΩ at
+   2.1 V, slow, −20 °C still resets C2 with a 1.7 µs time constant.
+
+2.10 Comparator trip kicks on PB and PC
+   At each trip the first cut's second-stage load, gated from PB and PC,
+   entered deep triode, and its tail cascode on PC saw the TAIL step: PB
+   moved +16 mV and PC +49 mV at the trip, and −20 and −83 mV at the
+   release, on a block bench at tt. Fix: the tail and the second-stage load
+   take their gates from a local copy of the bias (one unit and cascode into
+   a 1/20 µm NMOS mirror and a local diode), so no device on PB or PC sees a
+   swinging drain. A diode clamp on STAGE1, tried first, drew current at the
+   trip point and added −5 to −14 mV of offset that chopping does not
+   cancel.
+
+2.11 Input chopper made before it broke
+   The first cut's input chopper pulled V_BE1 down by 0.29 V at each
+   chopper edge. Fix: local inverters with a slow rise and a fast fall drive
+   the four switches.
+
+2.12 Comparator delay at 2.1 V
+   At slow, −20 °C, the C1 delay was 16 ns longer at 2.1 V than at 2.2 V,
+   because the NMOS-only output chopper barely passes STAGE1 near TAIL
+   (1.43 V). Fix: transmission gates, 0.4 ns. The delay spread from 2.2 to
+   3.6 V was 20 to 26 ns with a 2/4 µm NMOS in the bias copy, whose drain
+   follows VDDA; a 1/20 µm NMOS gives 8.9 to 14.9 ns.
 
 3. CPU time
 ===========

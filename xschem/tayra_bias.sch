@@ -150,3 +150,11 @@ C {lab_pin.sym} 1700 1330 0 1 {name=l77 lab=VSS}
 C {lab_pin.sym} 1700 1300 0 1 {name=l78 lab=VSS}
 T {no bleed current
 while EN low} 1750 1340 0 0 0.2 0.2 {}
+T {PB decoupling, sized on the startup bench} -80 1450 0 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1560 0 0 {name=CDB model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1530 0 1 {name=l79 lab=PB}
+C {lab_pin.sym} 0 1590 0 1 {name=l80 lab=VDDA}
+T {1 pF from VDDA: slows PB at start-up so no
+cascode node dives, and holds PB to VDDA at the
+control edges. PC stays bare: on PC it stalled
+the start-up at fast, -20 C} 70 1600 0 0 0.2 0.2 {}

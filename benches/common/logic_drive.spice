@@ -25,11 +25,11 @@ ACTRL    [DCMP DEN DRESET CLOCK]
 +        tayra_ctrl
 .model tayra_ctrl d_cosim simulation="$ROOT/build/ctrl/tayra_ctrl_cosim.so"
 
-* analog controls, each through 2 kohm with 2 ns edges
+* analog controls, each through 2 kohm with 5 ns edges
 AOUT     [O0 O1 O2 O3 O4 O5 O6 O7 O8 O9 O10 O11 O12 O13 O14 O15 O16 O17]
 +        [REN RS1 RS2 RST0 RST1 RST2 RKA RMUX RCHOP RSEL0 RSEL1 RSEL2 RSEL3 RSEL4 RSEL5 RSEL6 RSEL7 RSEL8]
 +        output_bridge
-.model output_bridge dac_bridge(out_low=0 out_high={vddl} t_rise=2n t_fall=2n)
+.model output_bridge dac_bridge(out_low=0 out_high={vddl} t_rise=5n t_fall=5n)
 
 * The source resistance stands in for the logic's output cells. Eighteen kit
 * buffers cost a fifth of the sensor's time per solver point and made every
