@@ -42,8 +42,9 @@ HEADROOM_V = 0.1
 # Each ngspice run keeps one thread; signoff runs its own simulations beside these.
 WORKERS = max(1, min(3, (os.cpu_count() or 2) // 2))
 
-# hold and two pairs, with the slow process's lower bias current
-STOP = {"ss": "1.1m", "tt": "0.7m", "ff": "0.7m"}
+# hold and two pairs and the word, at -20 degC, with the slow process's
+# lower bias current; the typical pair ends at 699 us at -20 degC, 3.0 V
+STOP = {"ss": "1.1m", "tt": "0.8m", "ff": "0.75m"}
 
 SHARED = ["spice/tayra_analog.spice", "benches/common/logic_drive.spice",
           "benches/common/sensor_drive.spice"]
@@ -176,11 +177,21 @@ def main(argv: list[str]) -> int:
     try:
         wanted = points(kind)
         base = Path(environment("SIGNOFF_DIR"))
-        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            futures = {point: pool.submit(run_point, base, point) for point in wanted}
-            duties = {point: future.result() for point, future in futures.items()}
     except SweepError as error:
         print(f"sweep: {error}", file=sys.stderr)
+        return 1
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = {point: pool.submit(run_point, base, point) for point in wanted}
+    duties, failures = {}, []
+    for point, future in futures.items():
+        try:
+            duties[point] = future.result()
+        except SweepError as error:
+            failures.append(str(error))
+    if failures:
+        for failure in failures:
+            print(f"sweep: {failure}", file=sys.stderr)
+        print(f"sweep: {len(failures)} of {len(wanted)} points failed", file=sys.stderr)
         return 1
 
     for point, duty in duties.items():

@@ -159,8 +159,8 @@ held for the plan.
 3. Findings of the first cut
 ============================
 
-Four faults were found while the blocks and the whole sensor were
-simulated. They stay open.
+Four faults were found while the blocks and the whole sensor were first
+simulated. The review of the first cut (section 4) took them up again.
 
 .. list-table::
    :header-rows: 1
@@ -173,24 +173,190 @@ simulated. They stay open.
        VDDA cycles, because its zero-current latch is set only at VDDA
        power-up.
      - minor
-     - Open. The logic can drive every channel low before VDDL is removed;
-       a circuit fix needs a small static current.
+     - See section 4, minor findings.
    * - V_BE2 dips to about 0.23 V at the end of Φ4 and at the start of Φ3,
        because the two multiplexer gates conduct together for a moment while
-       S1 and S2 are closed. R5's V_BE2 then drifts about 0.2 mV in Φ4.
+       S1 and S2 are closed.
      - serious
-     - Open. A break-before-make multiplexer was tried and taken out because
-       its run crawled; that run also used KLU, which crawls at the same
-       transition by itself, so the fix must be tried again. See
-       ``doc/failures.rst``. Listed in ``signoff/pending``.
+     - Fixed as F3.
    * - The startup bench loads PB with 100 fF, but the comparator's nine
-       tail gates put 1.95 pF on it, so the start-up figures use a lighter
-       load than the real one.
+       tail gates put 1.95 pF on it.
      - minor
-     - Open, listed in ``signoff/pending``.
-   * - ``tayra_bias`` has a start-up that acts on a rising VDDA or EN only. A
-       3.6 to 2.2 V drop in 1 µs at fast, −20 °C left the bias off until VDDA
-       rose again.
+     - Fixed as F7.
+   * - ``tayra_bias`` has a start-up that acts on a rising VDDA or EN only.
      - serious
-     - Open. A start-up that holds in DC is needed; the startup row's ramps
-       and EN edges pass.
+     - Fixed as F5.
+
+4. Findings of the review of the first cut
+==========================================
+
+The first cut on transistors was reviewed by reading its netlists and by
+runs of one pair at the typical corner. Its findings F1 to F9 and the review
+of revision 3 of the plan (V1 to V3) are covered as below. The project's own
+rows named here stand in ``signoff/tayra.toml`` and are judged at tt, slow
+and fast by every CI run, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 40 45
+
+   * - ID
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - F1
+     - serious
+     - The solver's stops were traced to their causes (``doc/failures.rst``,
+       1.11 and 1.12): the quasi-static channel charge of the long PMOS
+       sources at start-up, and the comparator's kickback onto the npn13G2
+       nodes at its trips. Every bench runs with ``method=gear`` at the kit's
+       default tolerances and with steps of at most 100 ns; the first cut's
+       ``reltol=1e-4`` and ``maxord=1`` are gone.
+     - ``rusage all`` in every bench log; the README's CPU table; the CPU
+       time that ``.ci/run`` prints. The pair's 20 s budget is not met and
+       stands in ``signoff/pending`` as ``cpu_budget`` with its best figure.
+   * - F2, V1
+     - serious
+     - S3 has a fourth target, the dump node ``DUMP``: one npn13G2 unit fed by
+       an always-on 25 nA leg of the mirror, into which the keep-alive is
+       also steered outside Φ2. A NOR of the three S3 lines closes the dump
+       switch, and the three targets are enabled only once it has opened.
+     - Row ``is_stray`` (``conversion.is_stray_mv`` at most 200 mV) at every
+       corner; ``benches/blocks/tayra_switches_sequence_tb.sp``.
+   * - F3
+     - serious
+     - Cross-coupled NOR gates on MUX and MUXB make the multiplexer break
+       before it makes.
+     - Row ``vbe2_dip`` (``conversion.vbe2_dip_mv`` at most 10 mV) at every
+       corner; ``tayra_switches_sequence_tb.sp``.
+   * - F4, V2
+     - serious
+     - The keep-alive runs continuously and is steered at its drain. It is
+       now a whole unit source, 100 nA, so Q2 carries the same current in
+       Φ2 and Φ3 and V_BE2 does not step between them. The comparator's
+       second-stage load is kept out of deep triode (section 5).
+     - Rows ``bias_kick`` (at most 1 mV) and ``vbe2_settle`` (at most
+       20 µV) at every corner, from the conversion bench.
+   * - F5
+     - serious
+     - A start-up that holds in DC (section 5).
+     - Startup bench case with VDDA stepping from 3.6 to 2.2 V in 1 µs;
+       startup row at every corner, −20 and 85 °C.
+   * - F6, F8
+     - serious, minor
+     - Every bench that runs a pair (conversion, trim, supply, ripple,
+       headroom, current, mismatch) runs the sensor under ``tayra_ctrl`` from
+       a rail ramp with ``uic``, and checks the logic's word against the
+       edge-time duty of the same pairs (to 2.5 counts). The fixed phase
+       sequence is removed.
+     - ``python/tayra/reading.py`` voids a run whose word disagrees; the
+       sweep bench fails a point whose log holds "Transient op". Tests in
+       ``tests/test_reading.py``.
+   * - F7
+     - serious
+     - The startup bench instantiates the whole ``tayra_analog``, so PB and PC
+       carry every gate that hangs on them.
+     - Startup row at every corner, −20 and 85 °C.
+   * - F9
+     - serious
+     - The blocks were checked at 2.1 V, slow, −20 °C (section 5).
+     - Row ``headroom`` (``headroom.shift_c``, reading at 2.1 V against
+       2.2 V, at most 0.5 °C) at the slow corner; the ripple stretch row at
+       every corner.
+   * - V3
+     - serious
+     - See F1.
+     - See F1.
+
+5. Block changes of the repairs
+===============================
+
+The repairs changed every leaf cell but the capacitor bank. The changes are
+listed here because section 4 refers to them. The block figures come from
+the block benches of ``benches/blocks/`` on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Cell
+     - Change
+   * - ``tayra_bias``
+     - A start-up that holds in DC: an always-on bleed mirrored into PB and
+       PC while the core is off, taken away by a device on NG once the core
+       runs. The core NMOS is four times narrower for a fast NG. 1 pF from PB
+       to VDDA. Startup bench worst case 27.7 µs at slow, −20 °C.
+   * - ``tayra_bjt``
+     - The keep-alive is a whole unit source that runs continuously and is
+       steered at its drain. The dump leg (25 nA into one npn13G2 unit) and
+       the 1 pF V_BE1 reservoir are added. New port ``DUMP``.
+   * - ``tayra_switches``
+     - S3's dump switch, target gates enabled only after the dump has
+       opened, a break-before-make multiplexer, S2 at minimum width. New
+       port ``DUMP``. 41 transistors instead of 9.
+   * - ``tayra_comparator``
+     - Tail and second-stage load on a local copy of PB and PC, a
+       break-before-make input chopper drive, transmission gates in the
+       output chopper. 30 transistors instead of 21; 217 fF on PB instead of
+       1785 fF. C2 delay 531 ns at tt and 14.2 ns spread over 2.2 to 3.6 V.
+   * - ``tayra_ls``
+     - Faster cross-coupled PMOS (0.3/1 µm), and a release that pulls the
+       channel to OUT low once VDDL is gone. 13 transistors instead of 11.
+
+6. Review of the change of the architecture
+===========================================
+
+Sections 4 and 5 change the architecture of revision 3: two ports named
+``DUMP``, a keep-alive four times larger, the reservoir on V_BE1, a wire
+load of 0.5 pF on V_BE2, the new start-up and the bench drive. One reviewer
+who had no part in the change read it against the specification and
+revision 3, ran the conversion deck at tt, slow and fast and one mismatch
+seed, and reported the five findings below. The fixes were then made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 40 45
+
+   * - ID
+     - Severity
+     - Failing case and fix
+     - Test or run that covers it
+   * - A1
+     - serious
+     - The conversion deck stopped at fast, −20 °C, 0.46 µs after the first
+       C1 trip, with the first-cut comparator and 100 ns steps. Fix: the
+       comparator on its local bias copy, 1 pF on PB and 5 ns control edges
+       (``doc/failures.rst``, 1.14 and 1.15). The cause at the array is not
+       found; larger steps still stop.
+     - Conversion row at every corner, −20 and 85 °C, in every CI run.
+   * - A2
+     - serious
+     - One pair costs 57 s at tt against 20 s, and 20 mismatch seeds about
+       3.6 hours of CPU. Not fixed.
+     - ``cpu_budget`` in ``signoff/pending``; the README's CPU table and the
+       CPU time that ``.ci/run`` prints.
+   * - A3
+     - minor
+     - ``vbe2_settle`` took in S3's edge onto V_C2, since its window ended
+       at S2 opening. Fix: the window ends 20 ns before S3 reaches for V_C2.
+     - ``tests/test_switching.py`` with an injection at that edge.
+   * - A4
+     - minor
+     - ``bias_kick`` measured PB and PC against ground, so the bench
+       supply's 0.9 mV droop at control edges counted. Fix: both are taken
+       against VDDA. PC still moves about 1 mV when S3 joins V_C1.
+     - ``tests/test_switching.py`` with a droop that PB follows;
+       ``bias_kick`` stays open for PC in ``signoff/pending``.
+   * - A5
+     - minor
+     - The mismatch deck stopped at 2.9 ms, 1.7% after the DEM word, while
+       the bias current's σ over seeds is 2.9%. Fix: 3.2 ms, and a missing
+       word fails the run with a clear message.
+     - Mismatch row over 20 seeds.
+
+The reviewer found sound: IS within 78 mV of V_BE1 in every break (limit
+200 mV), 1.55 µA of supply current at tt (limit 3 µA), V_BE2 flat to about
+10 µV across Φ2 to Φ3, the reservoir settled to 6 µV within 3.9 µs after a
+DEM step at slow, −20 °C, and the logic's break and make sequences against
+the new switch cell.
+

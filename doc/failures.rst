@@ -265,10 +265,28 @@ none from an extracted layout or a model.
 ===========
 
 3.1 One pair costs far more than its budget
-   The budget of a pair of the whole sensor with its logic is 13 s of CPU.
-   A pair driven by the fixed phase sequence, without the logic, costs about
-   100 s at tt (a trim point of one pair after a 64 µs hold: 124 s from an
-   operating point, run ``/tmp`` copy of the trim bench, schematic). Each
-   control edge costs 800 to 1,200 time points of about 10 ps in the level
-   shifters, at about 12 ms each for some 300 PSP transistors. The fallback
-   of the plan is applied and is not enough. Open in ``signoff/pending``.
+   The budget of a pair of the whole sensor with its logic is 20 s of CPU.
+   The first cut spent about 300 s on a phase-driven pair at tt (16,693
+   time points, 7,957 rejected), under ``reltol=1e-4``, gear and
+   ``maxord=1``, with about 1,000 time points at each control edge. Three
+   attempts were made on the conversion deck at tt, 27 °C, each a 750 µs
+   run of the rail ramp, the hold and two pairs, on the schematic:
+
+   - Attempt 1, the kit's default tolerances with ``method=gear`` and steps
+     of up to 1 µs: the run stops at the first comparator trip (1.12).
+     Steps of up to 250 ns passed at 27 and 85 °C (94 and 108 s for the
+     whole run) but stopped during the rail ramp at −20 °C.
+   - Attempt 2, steps of at most 100 ns, with the bridges driving the level
+     shifters through 2 kΩ instead of eighteen kit buffers: 127 s for the
+     run with the first-cut comparator, about 45 s a pair. Each control edge
+     now costs about 65 time points instead of 1,000, but the 100 ns cap
+     sets 10 points a µs along every ramp, over half of all points.
+   - Attempt 3, ``set xtrtol=7``: 7% fewer points on a 400 µs run, but the
+     start-up stopped at 15.5 µs in other runs, so it was not kept.
+
+   With the repaired comparator, shifter and switches (41 transistors) the
+   run takes 160 s at tt, 27 °C and 181 s at slow, −20 °C; the second pair
+   takes about 54 and 56 s, apportioned by its share of the accepted time
+   points (4,191 of 12,519 and 5,000 of 16,044). The row stays open in
+   ``signoff/pending`` as ``cpu_budget`` with this figure. The larger steps
+   that would meet it wait for the cause of 1.12 and 1.14 at the array.

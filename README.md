@@ -14,8 +14,11 @@ proportional to absolute temperature. The four-phase switching scheme follows th
 design (Tan, *Design Methodology and Implementation of Fully Passive RFID SoC with Temperature
 Sensor*, section 3.2.2). Dynamic element matching over the nine bipolar units is added to it.
 
-This is the first cut: every block is on transistors at the schematic level and works at the
-typical corner. Corners, mismatch, the layout, the real-number model and the datasheet come next.
+Every block is on transistors at the schematic level, and the whole sensor runs with its logic
+at the typical, slow and fast corners. The switching was repaired after the review of the first
+cut: S3 never leaves the current without a path, the multiplexer breaks before it makes, the
+keep-alive is steered at its drain, the comparator runs on a local copy of the bias, and the bias
+start-up holds in DC. The layout, the real-number model and the datasheet come next.
 
 ## 1. Block diagram
 
@@ -31,7 +34,7 @@ typical corner. Corners, mismatch, the layout, the real-number model and the dat
   duty <---|            |                                                   | 3x3 npn13G2 |
   duty_dem |            |                                                   | DEM, mirror |
   valid  <-|            |                                                   +-------------+
-           |            |                                             VBE1 |  VBE2 |  IS |
+           |            |                                      VBE1 |  VBE2 |  IS |  DUMP |
            |            |      +------------------+   VIN   +----------------------------+
            |            |<-CMP-| tayra_comparator |<--------| tayra_switches  S1 S2 S3 mux|
            +------------+      | chopped, 2 stage |<-VBE1   +----------------------------+
@@ -97,30 +100,27 @@ One command runs the tests: the Python tests, then `signoff run` on every config
 
 ### 4.1 CPU time
 
-One chopped pair of the whole sensor was budgeted at 13 s of CPU. It costs far more on these
-transistors, because every control edge takes the level shifters through some 1,000 time points
-of about 10 ps, each costing about 12 ms for some 300 PSP transistors.
+One chopped pair of the whole sensor with its logic has a budget of 20 s of CPU. The table below
+gives what one pair costs, before the repairs and now. Every run simulates the schematic.
 
-| Run | Condition | CPU time |
-|---|---|---|
-| Conversion bench: rail ramp, hold and two pairs with the logic | tt, 3.0 V, 27 °C | 980 s |
-| Conversion bench, 1.05 ms run | slow, 2.2 V, −20 °C | 968 s |
-| Trim point: hold and one pair on the phase sequence, before KLU | tt, 3.0 V, 27 °C | 124 s |
-| Mismatch sample: hold and nine pairs on the phase sequence | tt, 3.0 V, 27 °C | about 20 to 25 min, 8 runs sharing 8 cores |
+| Run | Condition | CPU time | Time points | Rejected |
+|---|---|---|---|---|
+| First cut, one phase-driven pair, `reltol=1e-4`, gear, `maxord=1` | tt, 3.0 V, 27 °C | about 300 s | 16,693 | 7,957 |
+| First cut, conversion bench, 1.05 ms run with the logic | slow, 2.2 V, −20 °C | 968 s for the run | | |
+| Now, second pair of the conversion bench | tt, 3.0 V, 27 °C | about 54 s | 4,191 accepted | about 720 |
+| Now, second pair of the conversion bench | slow, 2.2 V, −20 °C | about 56 s | 5,000 accepted | about 670 |
 
-All four runs simulate the schematic. The conversion figures come from `signoff sim signoff/tayra.toml conversion --corner tt --at
-temp=27` and `--corner slow --at temp=-20` with six simulations sharing eight cores, timed with
-`/usr/bin/time`. Both ran to the end but were voided by a d_cosim warning about the instance's
-output list, which was then corrected; the simulated circuit was the same. A clocked pair thus
-costs about 450 s and a phase-driven pair about 100 s, against the 13 s budget.
+The first-cut figures come from the review of the first cut (tt) and from
+`signoff sim signoff/tayra.toml conversion --corner slow --at temp=-20` on that cut. The present
+figures come from the conversion deck run on its own at each corner with the kit's default
+tolerances, `method=gear` and steps of at most 100 ns: 160 s for the 750 µs run at tt (12,519
+accepted and 2,143 rejected points) and 181 s for the 1.1 ms run at slow (16,044 and 2,143). The
+pair's share is apportioned by its accepted time points. A control edge now costs about 65 time
+points instead of about 1,000, and the 100 ns cap sets 10 points a µs along every ramp. The cap
+stays because larger steps stop the solver at the comparator trips (`doc/failures.rst`, 1.12 and
+3.1), so the pair misses its budget and stands in `signoff/pending` (`cpu_budget`).
 
-The sweep benches (trim, supply, mismatch, ripple) therefore drive the level shifters from a
-fixed phase sequence instead of the logic, with each charge phase 25% longer than its slowest
-crossing. That is still about eight times the budget. From these costs the whole CI run needs
-about 100 minutes on eight cores, against the 30 minutes planned, and would not fit the 120
-minutes of CI on two cores; the mismatch row alone is twenty samples of nine pairs. This is an
-estimate from the measured runs, not a timed CI run.
-This stands open in `signoff/pending` (`cpu_budget`).
+`.ci/run` prints its wall time, the CPU time of all its children and the core count.
 
 ## 5. Contents
 
@@ -131,9 +131,9 @@ The table below lists where each part of the IP lies.
 | `xschem/` | leaf cells and their symbols |
 | `spice/tayra_analog.spice` | the analog core with its eighteen level shifters and wire loads |
 | `rtl/` | the conversion control and its d_cosim wrapper |
-| `benches/` | sign-off benches, the trim bench, block testbenches and shared includes |
-| `python/tayra/` | edge reading, pair duties, readings and the two-point trim |
+| `benches/` | sign-off decks, the sweep bench for trim, supply, ripple and headroom, block testbenches and shared includes |
+| `python/tayra/` | edge reading, pair duties, switching figures, readings and the two-point trim |
 | `tests/` | pytest tests, and planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
 | `doc/` | the design review table and the design failures |
-| `scripts/` | kit headers, the phase-sequence generator and the check script |
+| `scripts/` | kit headers and the check script |
