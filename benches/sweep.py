@@ -42,9 +42,10 @@ HEADROOM_V = 0.1
 # Each ngspice run keeps one thread; signoff runs its own simulations beside these.
 WORKERS = max(1, min(3, (os.cpu_count() or 2) // 2))
 
-# hold and two pairs and the word, at -20 degC, with the slow process's
-# lower bias current; the typical pair ends at 699 us at -20 degC, 3.0 V
-STOP = {"ss": "1.1m", "tt": "0.8m", "ff": "0.75m"}
+# hold, two pairs and the word, with the slow process's lower bias current;
+# below 0 degC the typical second pair ends as late as 699 us (3.0 V)
+STOP      = {"ss": "1.1m", "tt": "0.7m", "ff": "0.7m"}
+STOP_COLD = {"ss": "1.1m", "tt": "0.8m", "ff": "0.7m"}
 
 SHARED = ["spice/tayra_analog.spice", "benches/common/logic_drive.spice",
           "benches/common/sensor_drive.spice"]
@@ -137,7 +138,7 @@ def run_point(base: Path, point: Point) -> float:
     (folder / "point.sp").write_text(DECK.format(
         name=point.name, header=environment("SIGNOFF_HEADER"), netlist=environment("SIGNOFF_NETLIST"),
         kit=kit, shared=shared_text(), temp=f"{point.temp:g}", vdd=f"{point.vdd:g}",
-        ripple=ripple_source(point.ripple), stop=STOP[process]))
+        ripple=ripple_source(point.ripple), stop=(STOP_COLD if point.temp < 0 else STOP)[process]))
 
     run_env = dict(os.environ, PDK="ihp-sg13g2")
     with open(folder / "point.log", "w") as log:
