@@ -204,8 +204,12 @@ none from an extracted layout or a model.
    NG takes the bleed away once the core runs, so the injection falls off
    smoothly. The bleed's own channel charge pulled the start-up node to
    −0.3 V during a 10 µs ramp until an NMOS diode isolated it, and it drew
-   52 to 72 nA in power-down until a switch on EN blocked it. The startup
-   bench's step case covers it at every corner.
+   52 to 72 nA in power-down until a switch on EN blocked it. In the CI run
+   of the repairs the startup bench then stopped at fast and slow, −20 °C,
+   1.9 µs after a 3.6 V ramp, with the bleed's node SM at −0.8 V: the single
+   600 µm device drew its channel charge from SM. Six 0.3/100 µm devices in
+   series take its place, and the bench runs with steps of at most 25 ns.
+   The startup bench's step case covers the start-up at every corner.
 
 2.6 Level shifter with VDDL lost
    A level shifter whose input was high when VDDL fell kept OUT high until

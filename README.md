@@ -49,27 +49,24 @@ start-up holds in DC. The layout, the real-number model and the datasheet come n
 
 The table below gives each figure with its limit and the run that made it. Every figure comes
 from the schematic: xschem leaf cells, the SPICE level above with estimated wire loads, and the
-logic under d_cosim where the run keeps it. None comes from an extracted layout or from a model.
-"CI run" is `make check` on a clean clone, which runs `signoff run signoff/tayra.toml`; the
-others are `signoff sim signoff/tayra.toml BENCH --corner tt` runs made while designing.
+logic under d_cosim. None comes from an extracted layout or from a model. "CI run" is `.ci/run`
+on a clean clone of this state (`make check`, which runs `signoff run signoff/tayra.toml`); its
+figures are also left in `build/signoff/tayra/spec/table.md`.
 
 | Figure | Condition | Value | Limit | Run |
 |---|---|---|---|---|
-| Pair word against edge-time duty | tt, 3.0 V, 27 °C | 0.84 counts | 2.5 counts | CI run |
-| Pair word against edge-time duty | tt, slow, fast at −20 and 85 °C | 0.20 / 0.65, 0.18 / 0.00, 0.10 / 0.12 counts | 2.5 counts | CI run |
-| Pair duty, second pair after the hold | tt, 3.0 V, 27 °C | 0.454294 | | CI run |
-| Untrimmed reading on the nominal line | tt, 3.0 V, 27 °C | 26.80 °C | | CI run |
-| Second against first pair after the hold (R9) | tt, 3.0 V, 27 °C | −8.2·10⁻⁷ | | CI run |
-| Lowest V_BE2, and its drift across Φ4 (R5) | tt, 3.0 V, 27 °C | 0.121 V, 130 µV | 20 µV planned | CI run, open in `signoff/pending` |
-| Error after the two-point trim at 0 and 70 °C | tt, 12 points, −20 to 85 °C, 2.2 to 3.6 V | 0.20 °C | ±2.0 °C | CI run; slow and fast stop in the solver at a −20 °C point, open |
-| Pair duty from edges | tt, 3.0 V, −20 / 27 / 85 °C | 0.3847 / 0.4546 / 0.5406 | | trim points, `signoff sim ... trim` and reruns of two points |
-| Untrimmed reading, σ over seeds | tt, 3.0 V, 27 °C, one DEM cycle | 0.52 °C, 11 of 20 seeds | 1.0 °C | `signoff sim ... mismatch`; five seeds hit the default 30 minute run limit and four were stopped. In the CI run seeds 7 and 9 stop in the solver, open |
-| Supply sensitivity | tt / fast, 27 °C, 2.2 / 3.0 / 3.6 V | 0.130 / 0.068 °C/V | 0.5 °C/V | `signoff sim ... supply`; the slow corner stops in the solver, open |
-| VDDA current over a pair | tt, 3.0 V, 27 °C | 1.40 µA | 3 µA | `signoff sim ... current` |
-| Bias settling, worst of three cases | tt / slow / fast, −20 and 85 °C | 18.0 / 19.9 / 17.1 µs | 50 µs | `signoff sim ... startup` at each corner |
+| Pair word against edge-time duty | tt, 3.0 V, 27 °C | 0.75 counts | 2.5 counts | CI run |
+| Pair word against edge-time duty | tt / slow / fast, at −20 and 85 °C | 0.14 / 0.31, 0.48 / 0.38, 0.24 / 0.55 counts | 2.5 counts | CI run |
+| Pair duty, second pair after the hold | tt, 3.0 V, −20 / 27 / 85 °C | 0.386163 / 0.456433 / 0.543273 | | CI run |
+| Second against first pair after the hold (R9) | all seven conversion runs | at most 1.4·10⁻⁶ | | CI run |
+| IS from V_BE1 while S3 breaks (F2, V1) | tt / slow / fast | 78.1 / 60.1 / 95.9 mV | 200 mV | CI run |
+| V_BE2 below its Φ2 level (F3) | tt / slow / fast | 1.58 / 0.82 / 2.27 mV | 10 mV | CI run |
+| PB or PC against VDDA after an edge (F4) | tt / slow / fast | 2.33 / 1.34 / 3.45 mV | 1 mV | CI run, open in `signoff/pending` |
+| V_BE2 over the last 2 µs of Φ3 (F4) | tt / slow / fast | 0.010 / 0.052 / 0.009 µV | 20 µV | CI run |
+RESULTS_REST
 
-Every row at every corner is run by `make check`; its figures are in the CI log and in
-`build/signoff/tayra/spec/table.md`. Rows not met and parts not built yet are listed in
+The own rows of the repairs (F2, F3, F4 and F9) stand in `signoff/tayra.toml` beside the locked
+rows and are judged at tt, slow and fast. Rows not met and parts not built yet are listed in
 `signoff/pending` with their reasons.
 
 ## 3. Tools
