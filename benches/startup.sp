@@ -5,7 +5,7 @@ tayra_bias start-up in the analog core: VDDA ramp, EN edges and a supply step
 
 .include $ROOT/spice/tayra_analog.spice
 
-* Steps of at most 25 ns: longer ones, or the trapezoidal rule, stalled the
+* Steps of at most 10 ns: longer ones, or the trapezoidal rule, stalled the
 * solver while VDDA passed 0.4 to 0.7 V and at some EN edges.
 
 * ---------------------------------------------------------------------------
@@ -107,7 +107,7 @@ BUT      UT       0        V = 8.617333e-5*(temper + 273.15)
     let t0 = start[index]
     let tstop = t0 + 120u
     let tfinal = tstop - 10u
-    tran 100n $&tstop 0 25n uic
+    tran 100n $&tstop 0 10n uic
     rusage all
 
     * core current through R1, delivered current from V_BE1, start-up branch

@@ -208,7 +208,11 @@ none from an extracted layout or a model.
    of the repairs the startup bench then stopped at fast and slow, −20 °C,
    1.9 µs after a 3.6 V ramp, with the bleed's node SM at −0.8 V: the single
    600 µm device drew its channel charge from SM. Six 0.3/100 µm devices in
-   series take its place, and the bench runs with steps of at most 25 ns.
+   series passed that case, but their inner nodes float while EN blocks the
+   bleed, and in the next CI run the conversion deck at tt and five trim
+   points stopped during the rail ramp (1.7 to 9 µs), so the single device
+   was kept. Fix: the startup bench runs with steps of at most 10 ns, with
+   which all four cases passed at fast, −20 °C where 25 and 50 ns stopped.
    The startup bench's step case covers the start-up at every corner.
 
 2.6 Level shifter with VDDL lost

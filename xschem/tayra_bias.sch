@@ -85,39 +85,13 @@ C {lab_pin.sym} 440 810 0 1 {name=l41 lab=PC}
 C {lab_pin.sym} 440 780 0 1 {name=l42 lab=VDDA}
 T {pulls PC to VDDA} 490 820 0 0 0.2 0.2 {}
 T {start-up, on while the core carries no current} -80 930 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1040 0 0 {name=MSB1 l=100u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1010 0 1 {name=lb0a lab=VDDA}
-C {lab_pin.sym} -20 1040 0 0 {name=lb0b lab=VSS}
-C {lab_pin.sym} 20 1070 0 1 {name=lb0c lab=BLEED1}
-C {lab_pin.sym} 20 1040 0 1 {name=lb0d lab=VDDA}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1150 0 0 {name=MSB2 l=100u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1120 0 1 {name=lb1a lab=BLEED1}
-C {lab_pin.sym} -20 1150 0 0 {name=lb1b lab=VSS}
-C {lab_pin.sym} 20 1180 0 1 {name=lb1c lab=BLEED2}
-C {lab_pin.sym} 20 1150 0 1 {name=lb1d lab=VDDA}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1260 0 0 {name=MSB3 l=100u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1230 0 1 {name=lb2a lab=BLEED2}
-C {lab_pin.sym} -20 1260 0 0 {name=lb2b lab=VSS}
-C {lab_pin.sym} 20 1290 0 1 {name=lb2c lab=BLEED3}
-C {lab_pin.sym} 20 1260 0 1 {name=lb2d lab=VDDA}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1370 0 0 {name=MSB4 l=100u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1340 0 1 {name=lb3a lab=BLEED3}
-C {lab_pin.sym} -20 1370 0 0 {name=lb3b lab=VSS}
-C {lab_pin.sym} 20 1400 0 1 {name=lb3c lab=BLEED4}
-C {lab_pin.sym} 20 1370 0 1 {name=lb3d lab=VDDA}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1480 0 0 {name=MSB5 l=100u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1450 0 1 {name=lb4a lab=BLEED4}
-C {lab_pin.sym} -20 1480 0 0 {name=lb4b lab=VSS}
-C {lab_pin.sym} 20 1510 0 1 {name=lb4c lab=BLEED5}
-C {lab_pin.sym} 20 1480 0 1 {name=lb4d lab=VDDA}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1590 0 0 {name=MSB6 l=100u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1560 0 1 {name=lb5a lab=BLEED5}
-C {lab_pin.sym} -20 1590 0 0 {name=lb5b lab=VSS}
-C {lab_pin.sym} 20 1620 0 1 {name=lb5c lab=SM}
-C {lab_pin.sym} 20 1590 0 1 {name=lb5d lab=VDDA}
-T {bleed, 10 to 75 nA over corners and supply:
-six 0.3/100 um in series, not one of 600 um, whose
-channel charge pulled SM to -0.8 V during a VDDA ramp} 70 1080 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1040 0 0 {name=MSB l=600u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1010 0 1 {name=l43 lab=VDDA}
+C {lab_pin.sym} -20 1040 0 0 {name=l44 lab=VSS}
+C {lab_pin.sym} 20 1070 0 1 {name=l45 lab=SM}
+C {lab_pin.sym} 20 1040 0 1 {name=l46 lab=VDDA}
+T {bleed, 10 to 75 nA
+over corners and supply} 70 1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 420 1040 0 0 {name=MSI l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 1010 0 1 {name=l47 lab=SM}
 C {lab_pin.sym} 400 1040 0 0 {name=l48 lab=SM}
