@@ -269,6 +269,17 @@ none from an extracted layout or a model.
    3.6 V was 20 to 26 ns with a 2/4 µm NMOS in the bias copy, whose drain
    follows VDDA; a 1/20 µm NMOS gives 8.9 to 14.9 ns.
 
+2.13 PC still moves after some edges
+   With the kicks of 2.10 gone, the CI run gave PB within 0.12 mV of VDDA
+   after every edge, but PC 1.34, 2.33 and 3.45 mV at slow, tt and fast,
+   against the 1 mV of the project's ``bias_kick`` row: PC moves when S3
+   joins V_C1 (IS falls from 0.6 V to 0 V under the cascode) and when four
+   controls switch on one clock, and it has no capacitance to VDDA to
+   follow the supply's droop. Attempts: the comparator's local bias copy
+   (from about 50 mV to these figures), 1 pF from PB to VDDA (PB met), and
+   0.3 pF from PC to VDDA, which stalled the start-up at fast, −20 °C
+   (1.15). Open in ``signoff/pending``.
+
 3. CPU time
 ===========
 

@@ -50,8 +50,10 @@ start-up holds in DC. The layout, the real-number model and the datasheet come n
 The table below gives each figure with its limit and the run that made it. Every figure comes
 from the schematic: xschem leaf cells, the SPICE level above with estimated wire loads, and the
 logic under d_cosim. None comes from an extracted layout or from a model. "CI run" is `.ci/run`
-on a clean clone of this state (`make check`, which runs `signoff run signoff/tayra.toml`); its
-figures are also left in `build/signoff/tayra/spec/table.md`.
+on a clean clone (`make check`, which runs `signoff run signoff/tayra.toml`), made with the
+circuits and decks of this state except the startup bench, whose steps were then cut from 50 to
+10 ns; the startup figures come from `signoff sim signoff/tayra.toml startup` at each corner
+after that change. A CI run leaves its figures in `build/signoff/tayra/spec/table.md`.
 
 | Figure | Condition | Value | Limit | Run |
 |---|---|---|---|---|
@@ -63,7 +65,13 @@ figures are also left in `build/signoff/tayra/spec/table.md`.
 | V_BE2 below its Φ2 level (F3) | tt / slow / fast | 1.58 / 0.82 / 2.27 mV | 10 mV | CI run |
 | PB or PC against VDDA after an edge (F4) | tt / slow / fast | 2.33 / 1.34 / 3.45 mV | 1 mV | CI run, open in `signoff/pending` |
 | V_BE2 over the last 2 µs of Φ3 (F4) | tt / slow / fast | 0.010 / 0.052 / 0.009 µV | 20 µV | CI run |
-RESULTS_REST
+| Error after the two-point trim at 0 and 70 °C | tt, 12 points, −20 to 85 °C, 2.2 to 3.6 V | 0.161 °C over the 10 points that finished | ±2.0 °C | CI run; one to four points a corner stop in the solver, open |
+| Untrimmed reading, σ over seeds | tt, 3.0 V, 27 °C, one DEM cycle | 0.350 °C over the 11 seeds that finished | 1.0 °C | CI run; 9 of 20 seeds stop in the solver, open |
+| Supply sensitivity | tt / slow / fast, 27 °C, 2.2 / 3.0 / 3.6 V | 0.099 / 0.104 / 0.092 °C/V | 0.5 °C/V | CI run |
+| Reading at 2.1 V against 2.2 V (F9) | slow, −20 °C | 0.009 °C | 0.5 °C | CI run |
+| Reading shift under 40 kHz square ripple of ±50 mV (stretch) | tt / slow / fast | 3.38 / 9.27 / 6.09 °C | 1 °C | CI run, missed; a stretch row gates nothing |
+| VDDA current over a pair | tt, 3.0 V, 27 °C | 1.73 µA | 3 µA | CI run |
+| Bias settling, worst of four cases | tt / slow / fast, −20 and 85 °C | STARTUP_FIGURES | 50 µs | CI run |
 
 The own rows of the repairs (F2, F3, F4 and F9) stand in `signoff/tayra.toml` beside the locked
 rows and are judged at tt, slow and fast. Rows not met and parts not built yet are listed in
@@ -117,7 +125,10 @@ points instead of about 1,000, and the 100 ns cap sets 10 points a µs along eve
 stays because larger steps stop the solver at the comparator trips (`doc/failures.rst`, 1.12 and
 3.1), so the pair misses its budget and stands in `signoff/pending` (`cpu_budget`).
 
-`.ci/run` prints its wall time, the CPU time of all its children and the core count.
+`.ci/run` prints its wall time, the CPU time of all its children and the core count. The CI run
+above took 2,366 s on 8 cores, within the 45 minutes of the budget, and 18,397 s of CPU
+(5.1 hours), over its 3.5 hours, so it would not fit 120 minutes on a 2-core machine; the twenty
+mismatch seeds alone take about 3 hours of CPU.
 
 ## 5. Contents
 
