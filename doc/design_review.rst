@@ -241,7 +241,8 @@ and fast by every CI run, on the schematic.
      - serious
      - A start-up that holds in DC (section 5).
      - Startup bench case with VDDA stepping from 3.6 to 2.2 V in 1 µs;
-       startup row at every corner, −20 and 85 °C.
+       startup row at every corner, −20 and 85 °C: worst 27.0 µs at slow,
+       −20 °C (``signoff sim signoff/tayra.toml startup`` at each corner).
    * - F6, F8
      - serious, minor
      - Every bench that runs a pair (conversion, trim, supply, ripple,
@@ -261,8 +262,11 @@ and fast by every CI run, on the schematic.
      - serious
      - The blocks were checked at 2.1 V, slow, −20 °C (section 5).
      - Row ``headroom`` (``headroom.shift_c``, reading at 2.1 V against
-       2.2 V, at most 0.5 °C) at the slow corner; the ripple stretch row at
-       every corner.
+       2.2 V, at most 0.5 °C) at the slow corner: 0.009 °C in the CI run.
+       The blocks keep their current and delay at 2.1 V, so the ripple's
+       shift does not come from headroom. The ripple stretch row is missed
+       at every corner (3.4 °C at tt, 9.3 °C at slow), worse than the first
+       cut's 0.41 °C at tt; its cause is not found yet.
    * - V3
      - serious
      - See F1.
@@ -282,10 +286,10 @@ the block benches of ``benches/blocks/`` on the schematic.
    * - Cell
      - Change
    * - ``tayra_bias``
-     - A start-up that holds in DC: an always-on bleed mirrored into PB and
-       PC while the core is off, taken away by a device on NG once the core
-       runs. The core NMOS is four times narrower for a fast NG. 1 pF from PB
-       to VDDA. Startup bench worst case 27.7 µs at slow, −20 °C.
+     - A start-up that holds in DC: an always-on bleed (six 0.3/100 µm PMOS
+       in series) mirrored into PB and PC while the core is off, taken away
+       by a device on NG once the core runs. The core NMOS is four times
+       narrower for a fast NG. 1 pF from PB to VDDA.
    * - ``tayra_bjt``
      - The keep-alive is a whole unit source that runs continuously and is
        steered at its drain. The dump leg (25 nA into one npn13G2 unit) and

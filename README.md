@@ -71,7 +71,7 @@ after that change. A CI run leaves its figures in `build/signoff/tayra/spec/tabl
 | Reading at 2.1 V against 2.2 V (F9) | slow, −20 °C | 0.009 °C | 0.5 °C | CI run |
 | Reading shift under 40 kHz square ripple of ±50 mV (stretch) | tt / slow / fast | 3.38 / 9.27 / 6.09 °C | 1 °C | CI run, missed; a stretch row gates nothing |
 | VDDA current over a pair | tt, 3.0 V, 27 °C | 1.73 µA | 3 µA | CI run |
-| Bias settling, worst of four cases | tt / slow / fast, −20 and 85 °C | STARTUP_FIGURES | 50 µs | CI run |
+| Bias settling, worst of four cases | tt / slow / fast, −20 / 85 °C | 24.0 / 18.0, 27.0 / 19.4, 21.8 / 16.3 µs | 50 µs | `signoff sim signoff/tayra.toml startup` at each corner |
 
 The own rows of the repairs (F2, F3, F4 and F9) stand in `signoff/tayra.toml` beside the locked
 rows and are judged at tt, slow and fast. Rows not met and parts not built yet are listed in
