@@ -127,14 +127,16 @@ none from an extracted layout or a model.
    - A keep-alive of 100 nA in place of 25 nA (12.5 nA a unit in Φ2 instead
      of 3 nA) still stops at the first C1 trip.
 
-   Cause: the comparator's kickback at its trip lands on V_BE1 through INN,
-   and on V_BE2 through the multiplexer, V_C2 and C2, and in the schematic
-   those nodes carry only about 50 and 100 fF, so the charge moves a
-   high-impedance npn13G2 node in one step further than Newton can follow.
-   Fix: a 1 pF reservoir on V_BE1 in ``tayra_bjt``, which moved the stop to
-   the next C2 trip, the bottom-plate load of C2 on V_BE2 (0.5 pF) among the
-   estimated wire loads, the comparator on a local copy of its bias (2.6),
-   and steps of at most 100 ns.
+   Cause found so far: the comparator's kickback at its trip lands on V_BE1
+   through INN, and on V_BE2 through the multiplexer, V_C2 and C2, and in
+   the schematic those nodes carry only about 50 and 100 fF, so the charge
+   moves a high-impedance npn13G2 node in one step further than Newton can
+   follow. Fix: a 1 pF reservoir on V_BE1 in ``tayra_bjt``, which moved the
+   stop to the next C2 trip, the bottom-plate load of C2 on V_BE2 (0.5 pF)
+   among the estimated wire loads, the comparator on a local copy of its
+   bias (2.10), and steps of at most 100 ns. It is not the whole cause: in
+   the CI run some trim points and mismatch seeds still stopped, at trips,
+   at control edges and during the rail ramp, and those rows stay open.
 
 1.13 d_cosim runs ahead of XSPICE at each trip
    Every comparator trip logs "XSPICE time is behind vtime" from the
