@@ -49,6 +49,38 @@ $(COSIM): $(RTL)
 	@test -s $@ || { tail -20 $(@D)/vlnggen.log >&2; echo "d_cosim library not built" >&2; exit 1; }
 
 # ---------------------------------------------------------------------------
+# Drawn cells, from their Magic scripts
+# ---------------------------------------------------------------------------
+
+MAGICRC  := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS  := $(BUILD)/layout/tayra_capbank.gds $(BUILD)/layout/tayra_switches.gds $(BUILD)/layout/tayra_bjt.gds
+
+.PHONY: layout
+all: layout
+layout: $(LAYOUTS)
+
+# Pictures of the drawn cells for the documents, made by scripts/layout_png.py
+# from the GDS; the widths give each picture under 150 kB.
+PYTHON_EXE ?= python3
+PICTURES   := doc/tayra_capbank_layout.png doc/tayra_switches_layout.png doc/tayra_bjt_layout.png
+
+.PHONY: pictures
+pictures: $(PICTURES)
+
+WIDTH      := 800
+doc/tayra_switches_layout.png: WIDTH := 1600
+doc/tayra_bjt_layout.png:      WIDTH := 1300
+
+doc/%_layout.png: $(BUILD)/layout/%.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $< $* $@ $(WIDTH)
+
+$(BUILD)/layout/%.gds: layout/%.tcl layout/drawing.tcl
+	@mkdir -p $(@D) && rm -f $@
+	LAYOUT_DIR=$(@D) magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/$*.log 2>&1 \
+	  || { tail -20 $(@D)/$*.log >&2; echo "layout of $* failed" >&2; exit 1; }
+	@test -s $@ || { tail -20 $(@D)/$*.log >&2; echo "layout of $* not written" >&2; exit 1; }
+
+# ---------------------------------------------------------------------------
 # Kit headers for the block testbenches (signoff brings its own)
 # ---------------------------------------------------------------------------
 
@@ -74,6 +106,15 @@ blocks: netlists kit
 	  (cd $$dir && ngspice -b $(abspath $$deck) > run.log 2>&1) || { echo "$$name failed"; tail -20 $$dir/run.log; exit 1; }; \
 	  grep -E '^[a-z_0-9]+ = ' $$dir/run.log | sed "s/^/$$name: /"; \
 	done
+
+# ---------------------------------------------------------------------------
+# Block testbenches at the crossed corners, and the whole sensor at the two
+# crossings of process against temperature and supply; not part of CI
+# ---------------------------------------------------------------------------
+
+.PHONY: crossings
+crossings: netlists kit ctrl
+	python3 scripts/crossings.py
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off

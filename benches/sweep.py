@@ -8,7 +8,8 @@
 Every point simulates the whole sensor under its logic from a rail ramp,
 through the corner's $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and measures the
 pair after the discarded first one. Its duty comes from edge times and is
-checked against the logic's word.
+checked against the logic's word. A point that stops in the solver is run
+again with a smaller step cap, and each stopped log is kept in its folder.
 
     sweep.py trim        12 points, two-point trim at 0 and 70 degC, 3.0 V
     sweep.py supply      2.2, 3.0 and 3.6 V at the corner's temperature
@@ -20,7 +21,6 @@ from __future__ import annotations
 
 import os
 import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -29,7 +29,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
-from tayra import trim  # noqa: E402
+from tayra import solver, trim  # noqa: E402
 from tayra.edges import EdgeError  # noqa: E402
 from tayra.reading import measured_duty, sensitivity_c_per_v  # noqa: E402
 from tayra.scale import shift_c  # noqa: E402
@@ -126,7 +126,7 @@ def ripple_source(amplitude: float) -> str:
     return SQUARE.format(low=-amplitude, high=amplitude) if amplitude else "0"
 
 
-def run_point(base: Path, point: Point) -> float:
+def run_point(base: Path, point: Point) -> tuple[float, str]:
     folder = base / point.name
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
@@ -135,23 +135,18 @@ def run_point(base: Path, point: Point) -> float:
     process = environment("SIGNOFF_PROCESS")
     if process not in STOP:
         raise SweepError(f"no run length for process '{process}'")
-    (folder / "point.sp").write_text(DECK.format(
+    deck = DECK.format(
         name=point.name, header=environment("SIGNOFF_HEADER"), netlist=environment("SIGNOFF_NETLIST"),
         kit=kit, shared=shared_text(), temp=f"{point.temp:g}", vdd=f"{point.vdd:g}",
-        ripple=ripple_source(point.ripple), stop=(STOP_COLD if point.temp < 0 else STOP)[process]))
+        ripple=ripple_source(point.ripple), stop=(STOP_COLD if point.temp < 0 else STOP)[process])
 
     run_env = dict(os.environ, PDK="ihp-sg13g2")
-    with open(folder / "point.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "point.sp"], cwd=folder, env=run_env,
-                                stdout=log, stderr=subprocess.STDOUT, check=False)
-    text = (folder / "point.log").read_text()
-    for sign in ("Timestep too small", "aborted", "Transient op", "failed to load"):
-        if sign in text:
-            raise SweepError(f"point {point.name}: '{sign}' in {folder}/point.log")
-    if result.returncode != 0:
-        raise SweepError(f"point {point.name}: ngspice exited {result.returncode}; see {folder}/point.log")
     try:
-        return measured_duty(folder / "point.txt")
+        attempts = solver.run(folder, "point", deck, run_env)
+    except solver.SolverError as error:
+        raise SweepError(f"point {point.name}: {error}") from None
+    try:
+        return measured_duty(folder / "point.txt"), solver.describe(attempts)
     except EdgeError as error:
         raise SweepError(f"point {point.name}: {error}") from None
 
@@ -183,10 +178,10 @@ def main(argv: list[str]) -> int:
         return 1
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         futures = {point: pool.submit(run_point, base, point) for point in wanted}
-    duties, failures = {}, []
+    duties, runs, failures = {}, {}, []
     for point, future in futures.items():
         try:
-            duties[point] = future.result()
+            duties[point], runs[point] = future.result()
         except SweepError as error:
             failures.append(str(error))
     if failures:
@@ -196,7 +191,7 @@ def main(argv: list[str]) -> int:
         return 1
 
     for point, duty in duties.items():
-        print(f"point {point.name} at {point.temp:g} degC, {point.vdd:g} V: duty {duty:.6f}")
+        print(f"point {point.name} at {point.temp:g} degC, {point.vdd:g} V: duty {duty:.6f} ({runs[point]})")
 
     try:
         if kind == "trim":

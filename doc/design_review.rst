@@ -45,7 +45,7 @@ layout or from the model, which do not exist yet.
        a phase-driven trim point, measured on the schematic, in the README,
        section 4, with an estimate of the CI wall time on eight cores; a
        whole CI run was not timed to its end in this work. Still over budget
-       with the fallback, recorded in ``doc/failures.rst`` and open in
+       with the fallback, recorded in the design failures and open in
        ``signoff/pending``.
    * - R3
      - minor
@@ -206,13 +206,20 @@ and fast by every CI run, on the schematic.
      - Test or run that covers it
    * - F1
      - serious
-     - The solver's stops were traced to their causes (``doc/failures.rst``,
+     - The solver's stops were traced to their causes (design failures,
        1.11 and 1.12): the quasi-static channel charge of the long PMOS
        sources at start-up, and the comparator's kickback onto the npn13G2
        nodes at its trips. Every bench runs with ``method=gear`` at the kit's
        default tolerances and with steps of at most 100 ns; the first cut's
-       ``reltol=1e-4`` and ``maxord=1`` are gone.
-     - ``rusage all`` in every bench log; the README's CPU table; the CPU
+       ``reltol=1e-4`` and ``maxord=1`` are gone. The stops that remained at
+       some trim points and mismatch seeds are numerical events at steps
+       where many ``sg13_hv`` devices sit in weak inversion; the npn13G2 that
+       the message names is only the last device in the list to flag its
+       step (1.16). A whole-sensor run that stops (a sweep point, or the
+       conversion, current or mismatch deck) is run again with step caps of
+       90, 80 and 70 ns in turn, and its stopped logs are kept.
+     - ``tests/test_solver.py``; ``rusage all`` in every bench log; the
+       README's CPU table; the CPU
        time that ``.ci/run`` prints. The pair's 20 s budget is not met and
        stands in ``signoff/pending`` as ``cpu_budget`` with its best figure.
    * - F2, V1
@@ -264,9 +271,10 @@ and fast by every CI run, on the schematic.
      - Row ``headroom`` (``headroom.shift_c``, reading at 2.1 V against
        2.2 V, at most 0.5 °C) at the slow corner: 0.009 °C in the CI run.
        The blocks keep their current and delay at 2.1 V, so the ripple's
-       shift does not come from headroom. The ripple stretch row is missed
-       at every corner (3.4 °C at tt, 9.3 °C at slow), worse than the first
-       cut's 0.41 °C at tt; its cause is not found yet.
+       shift did not come from headroom. It came from the DEM switch gates,
+       which follow VDDA: eight MB gates on V_BE2 against one MF on V_BE1
+       (2.14). MB is now 2.5/0.5 µm, so both sides take the same gate
+       charge; the ripple stretch row at every corner.
    * - V3
      - serious
      - See F1.
@@ -330,7 +338,7 @@ seed, and reported the five findings below. The fixes were then made.
      - The conversion deck stopped at fast, −20 °C, 0.46 µs after the first
        C1 trip, with the first-cut comparator and 100 ns steps. Fix: the
        comparator on its local bias copy, 1 pF on PB and 5 ns control edges
-       (``doc/failures.rst``, 1.14 and 1.15). The cause at the array is not
+       (design failures, 1.14 and 1.15). The cause at the array is not
        found; larger steps still stop.
      - Conversion row at every corner, −20 and 85 °C, in every CI run.
    * - A2
@@ -364,3 +372,165 @@ The reviewer found sound: IS within 78 mV of V_BE1 in every break (limit
 DEM step at slow, −20 °C, and the logic's break and make sequences against
 the new switch cell.
 
+
+7. Cases of the crossed corners
+===============================
+
+Each leaf cell was run at the crossings that the specification's ranges allow
+(slow process at 85 °C and 3.6 V, fast process at −20 °C and 2.2 V, typical
+MOS with wcs and bcs passives and bipolars, and sf and fs MOS for the blocks
+that switch), and the whole sensor at the first two. The runs and their
+figures are in the crossed-corner document; they come from ``make crossings``
+on the schematic and are not part of CI. The cases are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 40 45
+
+   * - ID
+     - Severity
+     - Case and fix
+     - Test or run that covers it
+   * - C1
+     - serious
+     - PC moves 2.89 mV at slow process, 85 °C, 3.6 V and 1.49 mV at fast
+       process, −20 °C, 2.2 V after control edges, against 1 mV, as at the
+       locked corners (design failures, 2.13). Not fixed; every other row of
+       the conversion deck is met there.
+     - ``tayra:spec:bias_kick`` in ``signoff/pending``, which names the
+       crossed figures.
+   * - C2
+     - minor
+     - The Q1 mirror source's overdrive falls to 0.233 V at typical MOS with
+       wcs passives, −20 °C, 2.2 V, under the 0.25 V that the mirror's
+       sizing assumes. The bias current there is 76.3 nA and the array's
+       figures hold.
+     - ``make crossings``, ``tayra_bjt_dc_tb`` at that crossing.
+   * - C3
+     - minor
+     - A level shifter with its input high draws 10.1 nA from VDDA at sf,
+       85 °C, 3.6 V, against 1.4 nA at 27 °C, through its release branch
+       (design failures, 2.6). The supply current row is taken at 27 °C.
+     - ``make crossings``, ``tayra_ls_delay_tb``.
+   * - C4
+     - minor
+     - Three block testbenches predated the dump port and stopped at the
+       netlist (design failures, 2.15). Fixed.
+     - ``make blocks`` and ``make crossings``.
+
+8. Drawn cells
+==============
+
+``tayra_capbank``, ``tayra_switches`` and ``tayra_bjt`` are drawn by short
+Magic scripts in ``layout/``, each with a configuration of kind analog of its
+own that runs the kit's DRC deck, LVS, extraction and one row on the
+extracted cell. The whole-sensor configuration does not use them yet, so every
+whole-sensor figure of this table is still from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 42 42
+
+   * - Cell
+     - Drawing and matching
+     - Row of its own and planted fault
+   * - ``tayra_capbank``
+     - 12 × 11 units of 28.81 µm on a 32 × 40 µm pitch, 400 × 433 µm. C1's
+       eight units form a cross at the centre, C2's 74 surround them on one
+       centroid, and a ring of 42 dummies and 8 core fillers has both plates
+       on VSS. Every unit has the same tabs.
+     - ``alpha``: C2/C1 of the extracted bank within 0.5% of 74/8; 9.2393,
+       9.2402 and 9.2381 at tt, slow and fast. The planted fault
+       ``capbank_link_slip`` (a row slip in the links of C1, which shorts
+       VC1 to VC2) is caught by LVS.
+   * - ``tayra_switches``
+     - 41 devices in an NMOS and a PMOS row, 68.5 × 19.5 µm, wired on one
+       Metal3 channel. S1 and S2, the two multiplexer gates and their drivers
+       are mirrored about the centre; VC1 and VC2 carry 4.10 and 4.16 fF.
+     - ``vbe2_dip``: the fall of V_BE2 at each multiplexer move of one
+       conversion, at most 10 mV; 3.62, 2.59 and 4.63 mV at tt, slow and
+       fast on the extracted cell.
+   * - ``tayra_bjt``
+     - The nine units in the middle of a 5 × 5 array of the kit's npn13G2
+       cell, in a ring of 16 shorted dummies, so every unit has eight
+       identical neighbours; equal unit lines of 53.45 µm to one switch slot
+       each; the mirror sources as matched neighbours. 106.7 × 76.15 µm.
+     - ``vbe1_settle``: V_BE1 4 µs after each of the nine DEM steps against
+       its settled value, at most 20 µV; 0.1, 0.0 and 0.6 µV at tt, slow
+       and fast on the extracted cell.
+
+9. Review of the second change of the architecture
+==================================================
+
+The narrower MB switches (design failures, 2.14), the repeated runs after a
+solver stop (1.16) and the three drawn cells change the architecture of
+section 6 again. One reviewer who had no part in the change read it against
+the specification and revision 3, ran the array's testbenches at every MOS
+corner over 2.1 to 3.6 V and −20 to 85 °C, a block testbench of the bias, the
+array and nine level shifters under the ripple row's square, and sweep points
+at tt and slow, and reported the six findings below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 40 45
+
+   * - ID
+     - Severity
+     - Failing case and fix
+     - Test or run that covers it
+   * - A6
+     - serious
+     - The repeated runs add CPU time that nothing recorded: a full mismatch
+       seed costs 636 s at tt, a point at 90 ns about 25% more than at
+       100 ns, and the seeds and points that stopped before now run to the
+       end. Fix: the CI run of this change is measured and its CPU time is
+       the figure of ``cpu_budget``.
+     - ``cpu_budget`` in ``signoff/pending``; the README's CPU section; the
+       CPU time that ``.ci/run`` prints.
+   * - A7
+     - serious
+     - The pending rows of the trim error and the untrimmed spread gave the
+       solver stops as their reason, which the repeated runs absorb; a
+       pending row under which nothing fails stops signoff. Fix: both rows
+       are taken off the list and are judged again.
+     - Rows ``trim_error`` and ``spread_untrimmed`` in every CI run.
+   * - A8
+     - minor
+     - The runner passed a run with an error line in its control block, and
+       placed the corner's header before the deck, where a default ``.param``
+       of the deck would win. Fix: any line that begins with ``Error`` or
+       holds ``error:``, an undefined parameter or an unopened file fails the
+       run, and the header and cells go before the deck's ``.end``.
+     - ``tests/test_solver.py`` and ``tests/test_deck.py``.
+   * - A9
+     - minor
+     - The drops quoted for MB were wrong, and the plan's 20 µV for the DEM
+       switches is missed at 85 °C and 2.2 V (21.6 µV, 23.6 µV at 2.1 V) by
+       MB and by the unchanged MF alike. After the two-point trim the drop
+       moves the reading by at most 0.02 °C. Fix: the figures are corrected;
+       the budget line is kept as missed and recorded.
+     - Design failures, 2.14; ``tayra_bjt_dc_tb``.
+   * - A10
+     - minor
+     - The array's own row (``vbe1_settle``) cannot see the balance of gate
+       charge between V_BE1 and V_BE2 that the change rests on: 20 fF of extra
+       coupling from SELB to V_BE2 raised the kick from 0.30 to 0.76 mV at a
+       100 mV supply edge without moving the row. Not fixed yet: a supply
+       step with the SEL drive riding on VDDA belongs in the array's block
+       testbench before the whole sensor runs on the extracted array.
+     - For now the ripple row of the whole sensor, on the schematic, at every
+       corner.
+   * - A11
+     - minor
+     - ``tayra_bjt_dc_tb`` found no operating point at the slow process at
+       −20 °C. Fix: it starts from its ramps with ``uic``.
+     - ``make blocks`` and ``make crossings``; the slow process at 2.2 V,
+       −20 °C by hand.
+
+The reviewer found sound: after the trim the MB drop is worth at most
+0.020 °C over 2.2 to 3.6 V at every MOS corner, IS and the keep-alive stay at
+76.4 nA at slow, 2.1 V, −20 °C, the kick between V_BE1 and V_BE2 at a ripple
+edge is 0.23 to 0.37 mV at every corner, sf and fs included, against 8 to
+12 mV before the change, a repeated run's duty differs from a first run's by
+at most 0.008 °C, and a run that stops at every step cap still fails its
+bench.

@@ -7,8 +7,9 @@ tayra-duty design failures
 ==========================
 
 Each failure met while the first cut was built is kept here, with its cause
-and its fix. Figures name the run that made them; all are from the schematic,
-none from an extracted layout or a model.
+and its fix. Figures name the run that made them and come from the schematic,
+except in section 4, where a figure of a drawn block says that it comes from
+its extraction. None comes from a model.
 
 1. Simulation of the whole sensor
 =================================
@@ -166,6 +167,49 @@ none from an extracted layout or a model.
    PB and 0.3 pF on PC, and ran through with 1 pF on PB alone, so PC has
    no decoupling.
 
+1.16 The named npn13G2 is not the cause of the stops
+   Every stop names ``xq[8]``, but that name comes from the order of the
+   netlist. VBIC and the ngspice diode flag non-convergence whenever their
+   junction step is limited, and the last instance in the device list that
+   did so is reported. With ``XQ[8]`` moved after ``XQ[0]`` the same stop named
+   ``xq[7]``, the unit then last in the list, so every unit on V_BE2 is
+   limited in each iteration. The PSP model of ``sg13_hv`` is compiled from
+   Verilog-A without ``$limit`` and never reports itself. These runs, all on
+   the schematic, found it:
+
+   - The six stops of the CI run (tt −20 °C 2.2 V at 637.6 µs, slow 0 °C
+     3.0 V at 174.7 µs, fast 0 °C 3.0 V at 1.90 µs, fast 70 °C 3.0 V at
+     233.1 µs, fast −20 °C 3.6 V at 661.8 µs, fast 85 °C 2.2 V at 645.4 µs)
+     repeat exactly, so a stop is a property of the time steps taken.
+   - A deck with the rail ramp alone and the controls held by sources,
+     without XSPICE, stops at 2.07 µs (fast, 0 °C) with the same message. Over
+     twelve ramp times from 9.4 to 10.5 µs at fast 0 °C and twelve at fast
+     −20 °C, 4 of 24 runs stop. With an ideal diode in place of each
+     npn13G2, 8 of 24 stop and the diode of ``xq[8]`` is named. Without the
+     41 transistors of ``tayra_switches``, none of the 24 stops. With steps
+     of at most 20 ns none stops, with 50 ns 3 of 24 do.
+   - Nothing in the circuit moves fast at a stop, and every smaller step
+     fails as well, down to 1.25e-19 s. Over 1,400 Newton iterations are
+     spent on the last time point.
+   - A d_cosim output delay of 100 ns, which removes the "XSPICE time is
+     behind vtime" messages (1.13), moves the stops to the following control
+     edge, and a 3 pF load on V_BE2 moved three of the six to other times
+     and removed three. ``gmin`` = 1e-11 moved the tt stop to 794 µs.
+
+   Cause, as far as found: Newton fails at some steps where many ``sg13_hv``
+   devices sit in weak inversion, during the rail ramp, at control edges and
+   at comparator trips, and once it has failed no smaller step recovers. A
+   run that stops is a numerical event, not a property of the circuit: the
+   same six points with a step cap of 90 or 80 ns ran through, and the tt
+   −20 °C 2.2 V point gave a duty of 0.386240 at 90 ns and 0.386252 at
+   80 ns. One stop is not moved so easily: the slow, −20 °C, 3.0 V trim
+   point stopped at 369.04 µs with 100 ns and at 368.92 µs with 90 ns, and
+   ran with 80 ns (``signoff sim`` of the trim bench at slow). Fix: the sweep
+   points and the conversion, current and mismatch decks run through a
+   runner that repeats a run that stops with step caps of 90, 80 and 70 ns
+   in turn, and keeps the log of each stopped attempt beside the run. The
+   startup bench, with steps of at most 10 ns, keeps its single run.
+
 2. Blocks
 =========
 
@@ -280,7 +324,52 @@ none from an extracted layout or a model.
    follow the supply's droop. Attempts: the comparator's local bias copy
    (from about 50 mV to these figures), 1 pF from PB to VDDA (PB met), and
    0.3 pF from PC to VDDA, which stalled the start-up at fast, −20 °C
-   (1.15). Open in ``signoff/pending``.
+   (1.15). A fourth attempt, 1 pF from PC to VDDA with the 5 ns control
+   edges, started and converted at every corner but gave 2.56, 8.55 and
+   1.01 mV at tt, slow and fast (conversion deck run on its own at each
+   corner, schematic): PC then recovers from each edge with the slow time
+   constant of 1 pF on its diode-connected PMOS, so it was not kept. The
+   crossed corners give the same picture (2.83 mV at slow process, 85 °C,
+   3.6 V). Open in ``signoff/pending``.
+
+2.14 Reading shift under supply ripple
+   Under the ripple row's ±50 mV square at 40 kHz the reading shifted by
+   3.38, 9.27 and 6.09 °C at tt, slow and fast (CI run), while the headroom
+   and supply rows were met. Cause: the eighteen level shifters drive their
+   outputs at VDDA, so each 1 µs ripple edge moves the DEM switch gates by
+   100 mV. Their gate charge lands on the units: eight 20/0.5 µm MB gates on
+   V_BE2 against one 20/0.5 µm MF and one MS gate on V_BE1, so at tt V_BE2
+   jumped 9 to 12 mV and V_BE1 only 1.2 to 1.7 mV at each edge. C2 floats on
+   V_BE2, so the comparator saw 7 to 10 mV for about 2 µs, and an edge up to
+   8 µs before a C2 trip ended the ramp early by up to 7 µs. With only the
+   SEL level shifters on a quiet copy of VDDA the shift fell from 3.38 to
+   0.014 °C at tt, and the comparator's trip overdrive did not change, so
+   neither the comparator nor headroom was the cause. Fix: MB is 2.5/0.5 µm,
+   so the eight MB gates match MF and MS in area and a supply step moves
+   V_BE1 and V_BE2 alike. The ripple deck at each corner then gave 0.047,
+   0.012 and 0.041 °C at tt, slow and fast, and 0.041 and 0.287 °C with the
+   ripple delayed by 6.25 µs (sweep points run on their own, schematic).
+   MB now drops 12.3 µV at its 12.5 nA at the slow corner (2.2 V, −20 °C)
+   and up to 21.6 µV at 85 °C and 2.2 V (tt and slow process), 22.6 µV at
+   sf and 23.6 µV at slow process and 2.1 V, all at 85 °C, where the unchanged
+   MF drops 23.5 µV as well (``tayra_bjt_dc_tb`` at those conditions, and the
+   independent review of the change). The plan's 20 µV for the DEM switches
+   is thus missed at the hot end at low supply, by MF before the change too.
+   The drop moves the untrimmed reading by about −0.03 °C at 27 °C and
+   3.0 V, and by at most 0.02 °C over 2.2 to 3.6 V after the two-point trim.
+
+2.15 Block testbenches without the dump port
+   ``tayra_bjt_dc_tb``, ``tayra_bjt_alpha_tb`` and ``tayra_capbank_ramp_tb``
+   predated the ``DUMP`` port of ``tayra_bjt`` and ``tayra_switches`` and
+   stopped at the netlist ("Too few parameters for subcircuit"), so
+   ``make blocks`` stopped at the first of them. Fix: each ``tayra_bjt``
+   instance has a ``DUMP`` node of its own, and the switches of the ramp
+   testbench get one npn13G2 unit on a 25 nA leg as their dump, as in
+   ``tayra_switches_inject_tb``. Run by hand on the ss models at 2.2 V,
+   ``tayra_bjt_dc_tb`` still finds no operating point at −20 °C (gmin and
+   source stepping fail), while 27 and 85 °C run; the testbench is run at
+   tt by ``make blocks`` and at the crossings, where it passes, and the
+   whole sensor at the slow corner starts from a rail ramp with uic. Open.
 
 3. CPU time
 ===========
@@ -311,3 +400,52 @@ none from an extracted layout or a model.
    points (4,191 of 12,519 and 5,000 of 16,044). The row stays open in
    ``signoff/pending`` as ``cpu_budget`` with this figure. The larger steps
    that would meet it wait for the cause of 1.12 and 1.14 at the array.
+
+4. Layout
+=========
+
+4.1 C2/C1 of the drawn bank out of its limit
+   With each C1 row's tabs on a TopMetal2 bus of its own, three buses of
+   about 250 µm ran 2 µm from the VC2 bus, and C1 carried 18.6 fF of wiring
+   a unit against 9.7 fF for C2. The extracted ratio was 9.185 at tt, 0.70%
+   below 74/8 against the ±0.5% of the block's ``alpha`` row. Fix: the eight
+   C1 plates are joined on TopMetal1 across their gaps and leave the cluster
+   by one bus, which gives 10.9 against 9.4 fF a unit and 9.239.
+
+4.2 Magic's MIM.e against the kit's deck
+   Magic's own rules flag MIM.e wherever a tab crosses the edge of a MIM plate
+   drawn in another cell, at all 132 units when read back from GDS, while the
+   kit's KLayout deck, which signoff runs, passes them. Noted in the drawing
+   script; the KLayout deck stands.
+
+4.3 Small pads of the drawn switches
+   At 0.3 µm width the generator's gate contact came within 0.168 µm of the
+   source and drain pads (156 errors of M1.b), and pads of nets drawn on one
+   layer were under the minimum area (M1.d, M2.d). Fix: the gate contact is
+   set 0.3 µm from the channel, signal pads grow away from the gate, and
+   sources on a rail are drawn without their via.
+
+4.4 Coupling in the switch channel
+   The first track order of the switches' Metal3 channel put the MUXC2B stub
+   beside VIN and VC2 (V_BE2 dipped 19.3 mV at slow on the extracted block),
+   GATE0 beside IS (IS strayed 229 mV at tt, over the 200 mV row) and MUXC1
+   beside V_BE2 (22.7 mV at fast). Fix: the analog tracks lie next to the
+   NMOS row, then a free slot, then the multiplexer gates; the extracted
+   dip is at most 4.63 mV and the stray 117.5 mV.
+
+4.5 Dummy units of the array
+   The 16 shorted npn13G2 dummies around the 3×3 array were first added to
+   the schematic for LVS, which put 144 equations into every whole-sensor
+   run. signoff's LVS drops shorted dummies and matched without them, so the
+   schematic has none.
+
+4.6 The array's DEM switches after the ripple fix
+   With MB narrowed to 2.5 µm (2.14) the switch row, drawn for 20 µm
+   devices, failed DRC (M2.d, V2.c1) and LVS (no MB gate on each SELB[k]).
+   The row was redrawn for the new width.
+
+4.7 False overshoot in the array's block testbench
+   With 1 µs steps, gear showed a 0.7 mV overshoot of V_BE1 after a DEM step
+   and the trapezoidal rule rang by ±5 µV, against 0.4 µV from a reference
+   run at ``reltol`` 1e-6 with 20 ns steps. Fix: gear with steps of at most
+   100 ns (0.3 µV).

@@ -68,6 +68,16 @@ def test_word_that_disagrees_with_the_edges_fails(tmp_path):
     assert measured_duty(near) == pytest.approx(SHIFTED_DUTY, abs=5e-5)
 
 
+def test_word_over_several_pairs_is_held_to_the_counts_of_one_pair(tmp_path):
+    conversions = SHIFTED + SHIFTED[2:]
+    counts = (120.4 + 102.2) * 8 * 2
+    near = synthetic(tmp_path / "near.txt", conversions, SHIFTED_DUTY + 4.0 / counts, 849e-6)
+    assert measured_duty(near, measured=2) == pytest.approx(SHIFTED_DUTY, abs=5e-5)
+    far = synthetic(tmp_path / "far.txt", conversions, SHIFTED_DUTY - 6.0 / counts, 849e-6)
+    with pytest.raises(EdgeError, match=r"by -2\.9\d counts a pair"):
+        measured_duty(far, measured=2)
+
+
 def test_word_before_the_measured_pair_is_not_taken(tmp_path):
     path = synthetic(tmp_path / "run.txt", SHIFTED, SHIFTED_DUTY, 250e-6)
     with pytest.raises(EdgeError, match="no word"):

@@ -40,12 +40,12 @@ C {lab_pin.sym} 400 260 0 0 {name=l10 lab=SEL[8:0]}
 C {lab_pin.sym} 440 290 0 1 {name=l11 lab=U[8:0]}
 C {lab_pin.sym} 440 260 0 1 {name=l12 lab=VSS}
 T {currentless sense of V_BE1} 490 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 260 0 0 {name=MB[8:0] l=0.5u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 260 0 0 {name=MB[8:0] l=0.5u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 230 0 1 {name=l13 lab=VBE2}
 C {lab_pin.sym} 820 260 0 0 {name=l14 lab=SELB[8:0]}
 C {lab_pin.sym} 860 290 0 1 {name=l15 lab=U[8:0]}
 C {lab_pin.sym} 860 260 0 1 {name=l16 lab=VSS}
-T {same drop as MF} 910 300 0 0 0.2 0.2 {}
+T {eight of them match MF's gate area: VDDA steps kick V_BE1 and V_BE2 alike} 910 300 0 0 0.2 0.2 {}
 T {Q1 and steered outputs} -80 410 0 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 520 0 0 {name=MQ1 l=30u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 490 0 1 {name=l17 lab=VDDA}

@@ -25,7 +25,7 @@ XBIAS VDDA VSS VDDA PB PC  tayra_bias
 XBJT  VDDA VSS PB PC VSS
 +     VSS VSS VSS VSS VDDA VSS VSS VSS VSS
 +     VDDA VDDA VDDA VDDA VSS VDDA VDDA VDDA VDDA
-+     VBE1 VBE2 IS  tayra_bjt
++     VBE1 VBE2 IS DUMP  tayra_bjt
 VIS   IS    VBE2  0
 
 .control

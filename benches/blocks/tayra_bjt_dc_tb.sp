@@ -28,7 +28,7 @@ VSEL  SELH  0     PWL(0 0  10u {vdd})
 XBJT  VDDA VSS PB PC VSS
 +     VSS VSS VSS VSS SELH VSS VSS VSS VSS
 +     SELH SELH SELH SELH VSS SELH SELH SELH SELH
-+     VBE1 VBE2 IS  tayra_bjt
++     VBE1 VBE2 IS DUMP  tayra_bjt
 VIS   IS    VBE2  0
 CBE1  VBE1  VSS   200f
 
@@ -36,7 +36,7 @@ CBE1  VBE1  VSS   200f
 XKA   VDDA VSS PB PC SELH
 +     VSS VSS VSS VSS SELH VSS VSS VSS VSS
 +     VSS VSS VSS VSS VSS VSS VSS VSS VSS
-+     VBE1K VBE2K ISK  tayra_bjt
++     VBE1K VBE2K ISK DUMPK  tayra_bjt
 VKA   VBE2K 0     0.6
 VISK  ISK   0     0.8
 
@@ -48,7 +48,7 @@ VISK  ISK   0     0.8
 
   foreach tc -20 27 85
     set temp = $tc
-    tran 100n 150u
+    tran 100n 150u 0 100n uic
     meas tran vbe1 find v(VBE1) at=149u
     meas tran vbe2 find v(VBE2) at=149u
     meas tran is find i(VIS) at=149u

@@ -62,7 +62,11 @@ XQ2[0] VBE2 VBE2 VSS VSS npn13G2 Nx=1 selft=0
 * device under test
 * ---------------------------------------------------------------------------
 XCAP   VC1 VC2 VBE2 VSS  tayra_capbank
-XSW    VDDA VSS IS VC1 VC2 VBE2 S1 S2 ST2 ST1 ST0 MUX MUXB VIN  tayra_switches
+XSW    VDDA VSS IS VC1 VC2 VBE2 DUMP S1 S2 ST2 ST1 ST0 MUX MUXB VIN  tayra_switches
+
+* dump unit on its always-on leg
+IDUMP  VSS   DUMP  25n
+XQD    DUMP  DUMP  VSS VSS npn13G2 Nx=1 selft=0
 
 * comparator PMOS input gate
 CCMP   VIN   VSS   20f

@@ -38,7 +38,10 @@ def measured_duty(path: Path, measured: int = 1, valid: str = "valid", word: str
     """Duty of the measured pairs of one run, after the discarded first pair.
 
     The word strobed after the last measured pair must match the edge-time
-    duty of those pairs to WORD_TOLERANCE_COUNTS clock counts.
+    duty of those pairs to WORD_TOLERANCE_COUNTS clock counts of one pair.
+    The logic's latency from each comparator edge to its count adds the same
+    few counts to every pair, so a DEM word over nine pairs is held to the
+    pair's tolerance on its counts a pair, not on the sum of all nine.
     """
     table = read_table(path)
     found = pairs(conversions(table, "s1", "s2", "cmp"))
@@ -52,11 +55,11 @@ def measured_duty(path: Path, measured: int = 1, valid: str = "valid", word: str
     later = [found_word for found_word in words(table, valid, word) if found_word.time > end]
     if not later:
         raise EdgeError(f"{path}: no word from the logic after the measured pairs")
-    counts = sum(pair.t_vbe + pair.t_dvbe for pair in kept) * clock_hz
-    error = (later[0].duty - duty) * counts
+    counts_a_pair = sum(pair.t_vbe + pair.t_dvbe for pair in kept) * clock_hz / measured
+    error = (later[0].duty - duty) * counts_a_pair
     if abs(error) > WORD_TOLERANCE_COUNTS:
         raise EdgeError(f"{path}: the logic's word {later[0].duty:.6f} differs from the edge "
-                        f"duty {duty:.6f} by {error:.2f} counts")
+                        f"duty {duty:.6f} by {error:.2f} counts a pair")
     return duty
 
 

@@ -18,7 +18,9 @@ Every block is on transistors at the schematic level, and the whole sensor runs 
 at the typical, slow and fast corners. The switching was repaired after the review of the first
 cut: S3 never leaves the current without a path, the multiplexer breaks before it makes, the
 keep-alive is steered at its drain, the comparator runs on a local copy of the bias, and the bias
-start-up holds in DC. The layout, the real-number model and the datasheet come next.
+start-up holds in DC. The bipolar array, the switches and the capacitor bank are drawn in Magic
+and pass DRC and LVS with rows of their own, while the whole-sensor rows still run on the
+schematic. The real-number model and the datasheet come next.
 
 ## 1. Block diagram
 
@@ -85,8 +87,9 @@ judges what the project builds and is not part of it. Its last line is the verdi
 of open items, `signoff/pending`, and is not a sign-off.
 
 The build also uses ngspice 45 with XSPICE and d_cosim, xschem, Verilator (through ngspice's
-vlnggen), Icarus Verilog, Python 3 with pytest, GNU make and the IHP SG13G2 kit under
-`$PDK_ROOT/ihp-sg13g2`.
+vlnggen), Icarus Verilog, Magic (which draws the cells from their scripts), KLayout (signoff's
+DRC, and the layout pictures through the Python of `$PYTHON_EXE`), Python 3 with pytest, GNU
+make and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
 
 ## 4. Use
 
@@ -102,6 +105,11 @@ One command runs the tests: the Python tests, then `signoff run` on every config
     make check
 
 `make blocks` runs the block testbenches of `benches/blocks/` at the typical corner.
+`make layout` draws the three cells into `build/layout/` from their Magic scripts, and
+`make pictures` redraws their PNG views in `doc/` from those GDS files with
+`scripts/layout_png.py`. `make crossings` runs each block's shortest testbench, and the whole
+sensor, at the crossed corners that the specification's ranges allow (not part of CI); its
+results are in `doc/crossings.rst`.
 
 ### 4.1 CPU time
 
@@ -122,7 +130,7 @@ tolerances, `method=gear` and steps of at most 100 ns: 160 s for the 750 µs run
 accepted and 2,143 rejected points) and 181 s for the 1.1 ms run at slow (16,044 and 2,143). The
 pair's share is apportioned by its accepted time points. A control edge now costs about 65 time
 points instead of about 1,000, and the 100 ns cap sets 10 points a µs along every ramp. The cap
-stays because larger steps stop the solver at the comparator trips (`doc/failures.rst`, 1.12 and
+stays because larger steps stop the solver at the comparator trips (design failures, 1.12 and
 3.1), so the pair misses its budget and stands in `signoff/pending` (`cpu_budget`).
 
 `.ci/run` prints its wall time, the CPU time of all its children and the core count. The CI run
@@ -137,11 +145,12 @@ The table below lists where each part of the IP lies.
 | Path | Contents |
 |---|---|
 | `xschem/` | leaf cells and their symbols |
+| `layout/` | Magic scripts that draw `tayra_bjt`, `tayra_switches` and `tayra_capbank` |
 | `spice/tayra_analog.spice` | the analog core with its eighteen level shifters and wire loads |
 | `rtl/` | the conversion control and its d_cosim wrapper |
-| `benches/` | sign-off decks, the sweep bench for trim, supply, ripple and headroom, block testbenches and shared includes |
-| `python/tayra/` | edge reading, pair duties, switching figures, readings and the two-point trim |
+| `benches/` | sign-off decks, the runner that repeats a deck after a solver stop, the sweep bench for trim, supply, ripple and headroom, block testbenches and shared includes |
+| `python/tayra/` | edge reading, pair duties, switching figures, readings, the two-point trim and the repeated solver runs |
 | `tests/` | pytest tests, and planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configuration, the locked limits and the open items |
-| `doc/` | the design review table and the design failures |
-| `scripts/` | kit headers and the check script |
+| `signoff/` | the sign-off configurations of the whole sensor and of each drawn cell, the locked limits and the open items |
+| `doc/` | the design review table, the design failures, the crossed corners and the layout pictures |
+| `scripts/` | kit headers, the check script, the crossed-corner runs and the layout pictures |
