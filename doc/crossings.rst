@@ -118,7 +118,9 @@ subcircuit"). They now carry the port. Each ``tayra_bjt`` instance of
 its unit are inside the cell. The ``tayra_switches`` instance of
 ``tayra_capbank_ramp_tb`` has a ``DUMP`` node held by one npn13G2 unit on
 25 nA, as in ``tayra_switches_inject_tb``. The figures below were made with
-copies that carried the same repair.
+the testbenches so repaired. ``tayra_bjt_dc_tb`` has since started from its
+ramps with ``uic``, because on the ss models at −20 °C it found no operating
+point; at the crossings it had found one every time.
 
 The comparator's inputs sit at V_BE1. At the crossings that run ``tayra_bjt``,
 the comparator testbench takes the ``vbe1_v`` that ``tayra_bjt_dc_tb`` prints
@@ -388,4 +390,4 @@ The following were not run at the crossings:
   delay spread from 2.2 to 3.6 V at one temperature
 - any mismatch draw
 - the whole sensor at the tt, sf and fs crossings
-- anything on an extracted layout, which does not exist yet.
+- anything on the extracted cells, which the crossings do not use yet.

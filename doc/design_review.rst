@@ -483,8 +483,8 @@ at tt and slow, and reported the six findings below.
      - The repeated runs add CPU time that nothing recorded: a full mismatch
        seed costs 636 s at tt, a point at 90 ns about 25% more than at
        100 ns, and the seeds and points that stopped before now run to the
-       end. Fix: the CI run of this change is measured and its CPU time is
-       the figure of ``cpu_budget``.
+       end. Fix: the CI run of this change was measured, 5,331 s on 8 cores
+       and 40,177 s of CPU, and is the figure of ``cpu_budget``.
      - ``cpu_budget`` in ``signoff/pending``; the README's CPU section; the
        CPU time that ``.ci/run`` prints.
    * - A7
@@ -492,7 +492,10 @@ at tt and slow, and reported the six findings below.
      - The pending rows of the trim error and the untrimmed spread gave the
        solver stops as their reason, which the repeated runs absorb; a
        pending row under which nothing fails stops signoff. Fix: both rows
-       are taken off the list and are judged again.
+       were taken off the list and judged again. The trim row is met at
+       every corner (0.129 to 0.158 °C). Three of the twenty mismatch seeds
+       stop at every step cap, so the spread row is listed again with its
+       best figure, σ 0.433 °C over 17 seeds (design failures, 1.16).
      - Rows ``trim_error`` and ``spread_untrimmed`` in every CI run.
    * - A8
      - minor

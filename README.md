@@ -49,35 +49,39 @@ schematic. The real-number model and the datasheet come next.
 
 ## 2. Results
 
-The table below gives each figure with its limit and the run that made it. Every figure comes
-from the schematic: xschem leaf cells, the SPICE level above with estimated wire loads, and the
-logic under d_cosim. None comes from an extracted layout or from a model. "CI run" is `.ci/run`
-on a clean clone (`make check`, which runs `signoff run signoff/tayra.toml`), made with the
-circuits and decks of this state except the startup bench, whose steps were then cut from 50 to
-10 ns; the startup figures come from `signoff sim signoff/tayra.toml startup` at each corner
-after that change. A CI run leaves its figures in `build/signoff/tayra/spec/table.md`.
+The table below gives each figure with its limit and the run that made it. Every figure of the
+whole sensor comes from the schematic: xschem leaf cells, the SPICE level above with estimated
+wire loads, and the logic under d_cosim. The rows of the drawn cells come from their extraction.
+None comes from a model. "CI run" is `.ci/run` on a clean clone of the circuits, decks and
+scripts of this state (`make check`, which runs `signoff run` on every configuration in
+`signoff/`); only the list of open items and the documents changed after it, when the untrimmed
+spread was listed again. A CI run leaves its figures in `build/signoff/NAME/spec/table.md`.
 
 | Figure | Condition | Value | Limit | Run |
 |---|---|---|---|---|
-| Pair word against edge-time duty | tt, 3.0 V, 27 °C | 0.75 counts | 2.5 counts | CI run |
-| Pair word against edge-time duty | tt / slow / fast, at −20 and 85 °C | 0.14 / 0.31, 0.48 / 0.38, 0.24 / 0.55 counts | 2.5 counts | CI run |
-| Pair duty, second pair after the hold | tt, 3.0 V, −20 / 27 / 85 °C | 0.386163 / 0.456433 / 0.543273 | | CI run |
-| Second against first pair after the hold (R9) | all seven conversion runs | at most 1.4·10⁻⁶ | | CI run |
-| IS from V_BE1 while S3 breaks (F2, V1) | tt / slow / fast | 78.1 / 60.1 / 95.9 mV | 200 mV | CI run |
-| V_BE2 below its Φ2 level (F3) | tt / slow / fast | 1.58 / 0.82 / 2.27 mV | 10 mV | CI run |
-| PB or PC against VDDA after an edge (F4) | tt / slow / fast | 2.33 / 1.34 / 3.45 mV | 1 mV | CI run, open in `signoff/pending` |
-| V_BE2 over the last 2 µs of Φ3 (F4) | tt / slow / fast | 0.010 / 0.052 / 0.009 µV | 20 µV | CI run |
-| Error after the two-point trim at 0 and 70 °C | tt, 12 points, −20 to 85 °C, 2.2 to 3.6 V | 0.161 °C over the 10 points that finished | ±2.0 °C | CI run; one to four points a corner stop in the solver, open |
-| Untrimmed reading, σ over seeds | tt, 3.0 V, 27 °C, one DEM cycle | 0.350 °C over the 11 seeds that finished | 1.0 °C | CI run; 9 of 20 seeds stop in the solver, open |
-| Supply sensitivity | tt / slow / fast, 27 °C, 2.2 / 3.0 / 3.6 V | 0.099 / 0.104 / 0.092 °C/V | 0.5 °C/V | CI run |
-| Reading at 2.1 V against 2.2 V (F9) | slow, −20 °C | 0.009 °C | 0.5 °C | CI run |
-| Reading shift under 40 kHz square ripple of ±50 mV (stretch) | tt / slow / fast | 3.38 / 9.27 / 6.09 °C | 1 °C | CI run, missed; a stretch row gates nothing |
+| Pair word against edge-time duty | tt, 3.0 V, 27 °C | 0.25 counts | 2.5 counts | CI run |
+| Pair word against edge-time duty | tt / slow / fast, at −20 and 85 °C | 0.08, 0.39 / 0.33, 0.51 / 0.29, 0.50 counts | 2.5 counts | CI run |
+| Pair duty, second pair after the hold | tt, 3.0 V, −20 / 27 / 85 °C | 0.386130 / 0.456392 / 0.543224 | | CI run |
+| IS from V_BE1 while S3 breaks (F2, V1) | tt / slow / fast | 77.2 / 59.6 / 94.4 mV | 200 mV | CI run |
+| V_BE2 below its Φ2 level (F3) | tt / slow / fast | 2.33 / 1.25 / 3.31 mV | 10 mV | CI run |
+| PB or PC against VDDA after an edge (F4) | tt / slow / fast | 2.39 / 1.34 / 3.59 mV | 1 mV | CI run, open in `signoff/pending` |
+| V_BE2 over the last 2 µs of Φ3 (F4) | tt / slow / fast | 0.038 / 0.052 / 0.011 µV | 20 µV | CI run |
+| Error after the two-point trim at 0 and 70 °C | 12 points, −20 to 85 °C, 2.2 to 3.6 V, at tt / slow / fast | 0.143 / 0.129 / 0.158 °C | ±2.0 °C | CI run; five of the 36 points were run again after a solver stop |
+| Untrimmed reading, σ over seeds | tt, 3.0 V, 27 °C, one DEM cycle | 0.433 °C over the 17 seeds that ran | 1.0 °C | CI run; 3 of 20 seeds stop at every step cap, open |
+| Supply sensitivity | tt / slow / fast, 27 °C, 2.2 / 3.0 / 3.6 V | 0.080 / 0.084 / 0.073 °C/V | 0.5 °C/V | CI run |
+| Reading at 2.1 V against 2.2 V (F9) | slow, −20 °C | 0.0005 °C | 0.5 °C | CI run |
+| Reading shift under 40 kHz square ripple of ±50 mV (stretch) | tt / slow / fast | 0.047 / 0.012 / 0.041 °C | 1 °C | CI run |
 | VDDA current over a pair | tt, 3.0 V, 27 °C | 1.73 µA | 3 µA | CI run |
-| Bias settling, worst of four cases | tt / slow / fast, −20 / 85 °C | 24.0 / 18.0, 27.0 / 19.4, 21.8 / 16.3 µs | 50 µs | `signoff sim signoff/tayra.toml startup` at each corner |
+| Bias settling, worst of four cases | tt / slow / fast, −20 / 85 °C | 24.0 / 18.0, 27.0 / 19.4, 21.8 / 16.3 µs | 50 µs | CI run |
+| C2/C1 of the drawn bank (`alpha`) | tt / slow / fast, extracted | 9.2393 / 9.2402 / 9.2381 | 9.20375 to 9.29625 | CI run |
+| V_BE2 fall at a multiplexer move of the drawn switches | tt / slow / fast, extracted | 3.62 / 2.59 / 4.63 mV | 10 mV | CI run |
+| V_BE1 after a DEM step of the drawn array | tt / slow / fast, extracted | 0.1 / 0.0 / 0.6 µV | 20 µV | CI run |
 
 The own rows of the repairs (F2, F3, F4 and F9) stand in `signoff/tayra.toml` beside the locked
-rows and are judged at tt, slow and fast. Rows not met and parts not built yet are listed in
-`signoff/pending` with their reasons.
+rows and are judged at tt, slow and fast. Each drawn cell's configuration also runs the kit's DRC
+deck, which finds no error, and LVS, which matches. Rows not met and parts not built yet are
+listed in `signoff/pending` with their reasons. The crossed corners, which are not part of CI,
+are in `doc/crossings.rst`.
 
 ## 3. Tools
 
@@ -129,14 +133,17 @@ figures come from the conversion deck run on its own at each corner with the kit
 tolerances, `method=gear` and steps of at most 100 ns: 160 s for the 750 µs run at tt (12,519
 accepted and 2,143 rejected points) and 181 s for the 1.1 ms run at slow (16,044 and 2,143). The
 pair's share is apportioned by its accepted time points. A control edge now costs about 65 time
-points instead of about 1,000, and the 100 ns cap sets 10 points a µs along every ramp. The cap
-stays because larger steps stop the solver at the comparator trips (design failures, 1.12 and
-3.1), so the pair misses its budget and stands in `signoff/pending` (`cpu_budget`).
+points instead of about 1,000. The step cap does not set the cost: a trim point at tt, 27 °C,
+3.0 V took 127 s with steps of up to 200 ns and 126 s with 100 ns (sweep point run on its own).
+The pair misses its budget and stands in `signoff/pending` (`cpu_budget`).
 
 `.ci/run` prints its wall time, the CPU time of all its children and the core count. The CI run
-above took 2,366 s on 8 cores, within the 45 minutes of the budget, and 18,397 s of CPU
-(5.1 hours), over its 3.5 hours, so it would not fit 120 minutes on a 2-core machine; the twenty
-mismatch seeds alone take about 3 hours of CPU.
+above took 5,331 s on 8 cores and 40,177 s of CPU (11.2 hours), against the 45 minutes and
+3.5 hours of the budget, so it would not fit 120 minutes on a 2-core machine. The same decks cost
+more CPU under CI's load than on their own: the conversion deck at tt took 225 s there against
+160 s alone, and one mismatch seed 1,300 s against 636 s. The twenty mismatch seeds, each a
+3.2 ms DEM cycle, take the largest share, and half of them ran more than once after a solver stop
+(design failures, 1.16).
 
 ## 5. Contents
 
