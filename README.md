@@ -138,8 +138,10 @@ points instead of about 1,000. The step cap does not set the cost: a trim point 
 The pair misses its budget and stands in `signoff/pending` (`cpu_budget`).
 
 `.ci/run` prints its wall time, the CPU time of all its children and the core count. The CI run
-above took 5,331 s on 8 cores and 40,177 s of CPU (11.2 hours), against the 45 minutes and
-3.5 hours of the budget, so it would not fit 120 minutes on a 2-core machine. The same decks cost
+above took 5,331 s on 8 cores and 40,177 s of CPU (11.2 hours), and a second clean-clone run of
+this state, with the spread listed again and the same figures, took 4,282 s and 32,203 s
+(8.9 hours) and ended with `check: 5 passed, 0 failed`. Both are over the 45 minutes and
+3.5 hours of the budget, so CI would not fit 120 minutes on a 2-core machine. The same decks cost
 more CPU under CI's load than on their own: the conversion deck at tt took 225 s there against
 160 s alone, and one mismatch seed 1,300 s against 636 s. The twenty mismatch seeds, each a
 3.2 ms DEM cycle, take the largest share, and half of them ran more than once after a solver stop
