@@ -31,3 +31,11 @@ proc layout_file {} {
     file mkdir $folder
     return [file join $folder $drawing_cell.gds]
 }
+
+# a kit device from its Magic generator, renamed to cell
+proc generate {cell what args} {
+    if {[catch {set generated [magic::gencell_makecell {*}$args]} problem]} {
+        fail "$what generator: $problem"
+    }
+    cellname rename $generated $cell
+}

@@ -231,11 +231,8 @@ foreach name [lsort [array names device]] {
         set options [list sg13g2::sg13_hv_pmos]
     }
     lappend options w $width l $length topc 0 botc 1 guard 0
-    if {[catch {set generated [magic::gencell_makecell {*}$options]} problem]} {
-        fail "MOS generator for $name: $problem"
-    }
     set cell($variant) tayra_bjt_[string map {. p} $variant]
-    cellname rename $generated $cell($variant)
+    generate $cell($variant) "MOS for $name" {*}$options
     load $cell($variant)
     select top cell
     set bounds($variant) [box values]
@@ -253,12 +250,7 @@ foreach name [lsort [array names device]] {
     set strip($variant) [list $low $high]
 }
 
-if {[catch {
-    set generated [magic::gencell_makecell sg13g2::cap_cmim w $reservoir_size l $reservoir_size]
-} problem]} {
-    fail "cap_cmim generator: $problem"
-}
-cellname rename $generated tayra_bjt_reservoir
+generate tayra_bjt_reservoir cap_cmim sg13g2::cap_cmim w $reservoir_size l $reservoir_size
 
 cellname create tayra_bjt
 load tayra_bjt

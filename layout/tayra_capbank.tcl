@@ -123,12 +123,7 @@ if {[kind_at {*}$c1_exit] ne "1"} {
 # Unit cell from the kit's device generator
 # ---------------------------------------------------------------------------
 
-if {[catch {
-    set generated [magic::gencell_makecell sg13g2::cap_cmim w $unit_size l $unit_size]
-} problem]} {
-    fail "cap_cmim generator: $problem"
-}
-cellname rename $generated tayra_capbank_unit
+generate tayra_capbank_unit cap_cmim sg13g2::cap_cmim w $unit_size l $unit_size
 
 cellname create tayra_capbank
 load tayra_capbank

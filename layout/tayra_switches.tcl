@@ -253,11 +253,8 @@ foreach name [lsort [array names device]] {
     }
     lappend options w $width l $length guard 0 gate_to_polycont $gate_contact \
         viasrc [expr {$tied ? 0 : 100}]
-    if {[catch {set generated [magic::gencell_makecell {*}$options]} problem]} {
-        fail "MOS generator for $name: $problem"
-    }
     set cell($variant) tayra_switches_[string map {. p} $variant]
-    cellname rename $generated $cell($variant)
+    generate $cell($variant) "MOS for $name" {*}$options
 
     load $cell($variant)
     select top cell
