@@ -80,6 +80,21 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/drawing.tcl
 	  || { tail -20 $(@D)/$*.log >&2; echo "layout of $* failed" >&2; exit 1; }
 	@test -s $@ || { tail -20 $(@D)/$*.log >&2; echo "layout of $* not written" >&2; exit 1; }
 
+# The array as Magic extracts it (signoff extract, which matches it against
+# its schematic first), with the schematic's selft=0 put back on each
+# npn13G2 and the shorted dummy units left out by scripts/array_netlist.py;
+# both sign-off configurations simulate it.
+EXTRACTED := $(BUILD)/extracted/tayra_bjt_sim.spice
+
+.PHONY: extracted
+all: extracted
+extracted: $(EXTRACTED)
+
+$(EXTRACTED): $(BUILD)/layout/tayra_bjt.gds $(BUILD)/xschem/tayra_bjt.spice scripts/array_netlist.py
+	@rm -f $@ $(BUILD)/extracted/tayra_bjt.spice
+	signoff extract -D array= signoff/tayra_bjt.toml tayra_bjt
+	python3 scripts/array_netlist.py $(BUILD)/extracted/tayra_bjt.spice $@
+
 # ---------------------------------------------------------------------------
 # Kit headers for the block testbenches (signoff brings its own)
 # ---------------------------------------------------------------------------
@@ -115,6 +130,16 @@ blocks: netlists kit
 .PHONY: crossings
 crossings: netlists kit ctrl
 	python3 scripts/crossings.py
+
+# ---------------------------------------------------------------------------
+# The trim row on the schematics of the drawn cells, at the three corners,
+# beside the extracted figures of the sign-off; not part of CI
+# ---------------------------------------------------------------------------
+
+.PHONY: trim-schematic
+trim-schematic: all
+	signoff sim signoff/tayra.toml trim --schematic --corner tt,slow,fast \
+	  --out $(BUILD)/signoff/trim-schematic
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off

@@ -15,7 +15,7 @@ review of revision 1 of the plan. Revision 2 carries every fix. The last
 column names the test or run that covers the finding, or the part of the work
 that will, and says plainly where that part is not built yet. Every figure
 quoted in this table comes from the schematic; none is from an extracted
-layout or from the model, which do not exist yet.
+layout or from the model, which did not exist then.
 
 .. list-table::
    :header-rows: 1
@@ -149,12 +149,12 @@ held for the plan.
    * - No configuration checks the layout or holds the extracted core to its
        limits, so the stretch trim row printed by the schematic configuration
        says nothing of the drawn core.
-     - not built yet
-     - A configuration of kind analog for the drawn core, with DRC, LVS and
-       the same limits on the extracted netlist, will judge the extracted trim
-       rows. Until then the trim figures of ``signoff/tayra.toml`` are the
-       schematic's and are reported so; the layout stands in
-       ``signoff/pending``.
+     - fixed
+     - Each drawn cell has a configuration of kind analog (DRC, LVS,
+       extraction and rows of its own), and ``signoff/tayra.toml`` simulates
+       the three extractions in every whole-sensor row through its layout
+       keys. ``make trim-schematic`` gives the schematic's trim figures
+       beside them; the README's results table has both, each with its run.
 
 3. Findings of the first cut
 ============================
@@ -194,7 +194,9 @@ The first cut on transistors was reviewed by reading its netlists and by
 runs of one pair at the typical corner. Its findings F1 to F9 and the review
 of revision 3 of the plan (V1 to V3) are covered as below. The project's own
 rows named here stand in ``signoff/tayra.toml`` and are judged at tt, slow
-and fast by every CI run, on the schematic.
+and fast by every CI run. The figures quoted in this section come from the
+schematic; since the drawn cells are drawn, CI judges the rows on the
+extracted core (section 8).
 
 .. list-table::
    :header-rows: 1
@@ -423,9 +425,12 @@ on the schematic and are not part of CI. The cases are listed below.
 
 ``tayra_capbank``, ``tayra_switches`` and ``tayra_bjt`` are drawn by short
 Magic scripts in ``layout/``, each with a configuration of kind analog of its
-own that runs the kit's DRC deck, LVS, extraction and one row on the
-extracted cell. The whole-sensor configuration does not use them yet, so every
-whole-sensor figure of this table is still from the schematic.
+own that runs the kit's DRC deck, LVS, extraction and rows on the extracted
+cell. The whole-sensor configuration simulates their extraction (the layout
+keys of ``signoff/tayra.toml``; the array through ``make extracted``, design
+failures 4.8), and ``make trim-schematic`` runs the trim bench on their
+schematics for comparison. The figures of the sections above are from the
+schematic, as each says.
 
 .. list-table::
    :header-rows: 1
@@ -457,7 +462,9 @@ whole-sensor figure of this table is still from the schematic.
        each; the mirror sources as matched neighbours. 106.7 × 76.15 µm.
      - ``vbe1_settle``: V_BE1 4 µs after each of the nine DEM steps against
        its settled value, at most 20 µV; 0.1, 0.0 and 0.6 µV at tt, slow
-       and fast on the extracted cell.
+       and fast on the extracted cell. ``supply_kick``: the move of
+       V_BE1 − V_BE2 after a 100 mV supply edge with the selects riding on
+       VDDA, at most 0.5 mV; 0.244 to 0.258 mV (review finding A10).
 
 9. Review of the second change of the architecture
 ==================================================
@@ -518,11 +525,15 @@ at tt and slow, and reported the six findings below.
      - The array's own row (``vbe1_settle``) cannot see the balance of gate
        charge between V_BE1 and V_BE2 that the change rests on: 20 fF of extra
        coupling from SELB to V_BE2 raised the kick from 0.30 to 0.76 mV at a
-       100 mV supply edge without moving the row. Not fixed yet: a supply
-       step with the SEL drive riding on VDDA belongs in the array's block
-       testbench before the whole sensor runs on the extracted array.
-     - For now the ripple row of the whole sensor, on the schematic, at every
-       corner.
+       100 mV supply edge without moving the row. Fix: the array's block
+       testbench ends with one period of the ripple row's square (100 mV
+       edges of 1 µs) with every select riding on VDDA, and the array's
+       configuration holds the move of V_BE1 − V_BE2 within half a period
+       to 0.5 mV (``supply_kick``). The extracted array gives 0.244 to
+       0.258 mV at tt, slow and fast; the same testbench gave 0.31 mV on the
+       schematic and 11.8 mV with the first cut's 20 µm MB (by hand, tt).
+     - Row ``supply_kick`` of ``signoff/tayra_bjt.toml`` at every corner;
+       the ripple row of the whole sensor on the extracted core.
    * - A11
      - minor
      - ``tayra_bjt_dc_tb`` found no operating point at the slow process at

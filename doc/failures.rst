@@ -469,3 +469,41 @@ its extraction. None comes from a model.
    and the trapezoidal rule rang by ±5 µV, against 0.4 µV from a reference
    run at ``reltol`` 1e-6 with 20 ns steps. Fix: gear with steps of at most
    100 ns (0.3 µV).
+
+4.8 Self-heating in the extracted array
+   The first whole-sensor run on the extracted array (conversion bench at
+   tt, ``signoff sim``) stopped at 149.56 µs at every step cap from 100 to
+   70 ns, in unit ``xq_1_``, after ngspice's "temperature limiting function
+   received NaN". Cause: Magic's netlist gives each npn13G2 its size but not
+   the schematic's ``selft=0``, so the kit's default self-heating came back,
+   the case that the kit notes as stalling at zero current and in the cold.
+   Two trim points run before (tt, 27 °C, 3.0 V and slow, −20 °C, 2.2 V)
+   had not stopped and differed from ``selft=0`` by at most 5e-6 in duty.
+   Fix: ``make extracted`` writes the array's netlist for both sign-off
+   configurations from Magic's, with ``selft=0`` put back on each unit
+   (``scripts/array_netlist.py``, set by the ``extracted`` key). The same
+   script leaves out the sixteen dummy units, whose four terminals all lie
+   on VSS: they carry nothing, LVS drops them (4.5), and a trim point at tt
+   took 88 s of CPU without them against 96 s with them, at the same duty to
+   1e-6 (sweep points run on their own, extracted core).
+
+4.9 Solver stops without the routes between the drawn cells
+   With the wire loads of IS, DUMP, VC1, VC2 and V_BE2 first taken out of
+   ``tayra_analog`` for the drawn cells, the trim bench stopped at every
+   step cap at 3 of its 36 points on the schematics (tt, 85 °C, 3.0 V; slow,
+   85 °C, 2.2 V; fast, −20 °C, 2.2 V) and at 1 of 36 on the extracted core
+   (tt, −20 °C, 2.2 V, at 168.69 µs with every cap), where the CI run with
+   the loads had run all 36 (``signoff sim`` at the three corners). On that
+   extracted point, the 15 fF on IS alone or the 20 fF on DUMP alone let the
+   run through, and the loads of VC1 and VC2 alone did not (it stopped at
+   799.94 µs). Cause: IS and DUMP, the two nodes that S3 switches, then hold
+   only the few femtofarads of the extracted cells. The wires that join
+   the cells are real, though not drawn yet. Fix: every net between blocks
+   keeps an estimate of its route (IS 15 fF, DUMP, VC1, VC2 and V_BE2 20 fF);
+   V_BE2 loses the 500 fF that stood for C2's bottom plates, which the bank's
+   extraction now carries (about 1.2 pF). The four points then ran at the
+   first cap (sweep points run on their own). The same point's pair duty
+   was 0.386392 with both loads, 0.386781 with IS's alone and 0.387030 with
+   DUMP's alone: the charge that S3's breaks leave on these nodes moves the
+   untrimmed reading by up to 0.4 °C, so the drawn top level's extraction
+   must replace these estimates.

@@ -54,13 +54,20 @@ XCOMP    VDDA VDDL VSS PB PC VIN VBE1 CHOP_H CHOP_HB CMP tayra_comparator
 * Wire loads
 * ---------------------------------------------------------------------------
 
-* analog nets; V_BE2 carries the bottom plate of C2's 74 units, about
-* 61,000 um2 of Metal5 over the substrate
+* The wiring inside tayra_bjt, tayra_switches and tayra_capbank comes from
+* their extraction, C2's bottom plates on V_BE2 included (about 1.2 pF,
+* where 500 fF was estimated before the bank was drawn). The routes between
+* blocks are not drawn yet, so every net between them keeps an estimate.
+* Without the routes of IS and DUMP those two switched nodes hold only a few
+* femtofarads, and the solver stopped at every step cap (design failures,
+* 4.9).
+
+* analog nets
 CWPB     PB       VSS  60f
 CWPC     PC       VSS  60f
 CWIS     IS       VSS  15f
 CWVBE1   VBE1     VSS  40f
-CWVBE2   VBE2     VSS  500f
+CWVBE2   VBE2     VSS  20f
 CWDUMP   DUMP     VSS  20f
 CWVC1    VC1      VSS  20f
 CWVC2    VC2      VSS  20f

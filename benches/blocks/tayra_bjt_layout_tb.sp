@@ -1,6 +1,7 @@
-tayra_bjt V_BE1 settling after each DEM step, all nine selections
+tayra_bjt V_BE1 settling after each DEM step, and a supply step
 * ---------------------------------------------------------------------------
-* tayra_bjt_layout_tb.sp    V_BE1 settling after the DEM steps
+* tayra_bjt_layout_tb.sp    V_BE1 settling after the DEM steps, and the
+*                           kick of a supply step between V_BE1 and V_BE2
 * ---------------------------------------------------------------------------
 
 * The netlist path is relative to this deck, so the deck runs in its own
@@ -24,25 +25,33 @@ tayra_bjt V_BE1 settling after each DEM step, all nine selections
 
 * Unit 8 serves as Q1 from the supply ramp on, then each unit in turn from
 * the first step. V_BE1 is read half a reset phase after each step, and
-* again at the end of the slot, where it has settled.
+* again at the end of the slot, where it has settled. Then the supply takes
+* one period of the ripple row's square: up 100 mV in 1 us, and down again
+* half a period of 40 kHz later.
 .param rise    = 1n
 .param fall    = 2n
 .param lag     = 5n
 .param first   = 40u
 .param slot    = 20u
 .param reading = 4u
-.param stop    = {first + 9*slot}
+.param bump    = {first + 9*slot + 5u}
+.param edge    = 1u
+.param half    = 12.5u
+.param stop    = {bump + 2*half}
 
 .csparam first   = {first}
 .csparam slot    = {slot}
 .csparam reading = {reading}
+.csparam bump    = {bump}
+.csparam half    = {half}
 .csparam stop    = {stop}
 
 * ---------------------------------------------------------------------------
 * supplies
 * ---------------------------------------------------------------------------
 
-VSUP   SUP   0     PWL(0 0  10u {vdd})
+VSUP   SUP   0     PWL(0 0  10u {vdd}  {bump} {vdd}  {bump+edge} {vdd+0.1}
++                         {bump+half} {vdd+0.1}  {bump+half+edge} {vdd})
 RSUP   SUP   VDDA  10
 VSS    VSS   0     0
 
@@ -61,7 +70,9 @@ XMPC   PC    PC    VDDA  VDDA  sg13_hv_pmos w=0.5u l=60u ng=1 m=1
 * ---------------------------------------------------------------------------
 
 * Rising edges start on the step, falling edges 5 ns later and slower, as
-* tayra_ls gives them. Both polarities follow VDDA up during the ramp.
+* tayra_ls gives them. The logic levels below are scaled to VDDA, so a high
+* select rides on the supply as a level shifter's output does, in the ramp
+* and in the supply step.
 .param t0 = {first}
 .param t1 = {first + slot}
 .param t2 = {first + 2*slot}
@@ -73,34 +84,53 @@ XMPC   PC    PC    VDDA  VDDA  sg13_hv_pmos w=0.5u l=60u ng=1 m=1
 .param t8 = {first + 8*slot}
 .param t9 = {first + 9*slot}
 
-VSEL0  DSEL0  0  PWL(0 0  {t0} 0  {t0+rise} {vdd}  {t1+lag} {vdd}  {t1+lag+fall} 0)
-VSEL1  DSEL1  0  PWL(0 0  {t1} 0  {t1+rise} {vdd}  {t2+lag} {vdd}  {t2+lag+fall} 0)
-VSEL2  DSEL2  0  PWL(0 0  {t2} 0  {t2+rise} {vdd}  {t3+lag} {vdd}  {t3+lag+fall} 0)
-VSEL3  DSEL3  0  PWL(0 0  {t3} 0  {t3+rise} {vdd}  {t4+lag} {vdd}  {t4+lag+fall} 0)
-VSEL4  DSEL4  0  PWL(0 0  {t4} 0  {t4+rise} {vdd}  {t5+lag} {vdd}  {t5+lag+fall} 0)
-VSEL5  DSEL5  0  PWL(0 0  {t5} 0  {t5+rise} {vdd}  {t6+lag} {vdd}  {t6+lag+fall} 0)
-VSEL6  DSEL6  0  PWL(0 0  {t6} 0  {t6+rise} {vdd}  {t7+lag} {vdd}  {t7+lag+fall} 0)
-VSEL7  DSEL7  0  PWL(0 0  {t7} 0  {t7+rise} {vdd}  {t8+lag} {vdd}  {t8+lag+fall} 0)
-VSEL8  DSEL8  0  PWL(0 0  10u {vdd}  {t0+lag} {vdd}  {t0+lag+fall} 0
+VSEL0  LSEL0  0  PWL(0 0  {t0} 0  {t0+rise} {vdd}  {t1+lag} {vdd}  {t1+lag+fall} 0)
+VSEL1  LSEL1  0  PWL(0 0  {t1} 0  {t1+rise} {vdd}  {t2+lag} {vdd}  {t2+lag+fall} 0)
+VSEL2  LSEL2  0  PWL(0 0  {t2} 0  {t2+rise} {vdd}  {t3+lag} {vdd}  {t3+lag+fall} 0)
+VSEL3  LSEL3  0  PWL(0 0  {t3} 0  {t3+rise} {vdd}  {t4+lag} {vdd}  {t4+lag+fall} 0)
+VSEL4  LSEL4  0  PWL(0 0  {t4} 0  {t4+rise} {vdd}  {t5+lag} {vdd}  {t5+lag+fall} 0)
+VSEL5  LSEL5  0  PWL(0 0  {t5} 0  {t5+rise} {vdd}  {t6+lag} {vdd}  {t6+lag+fall} 0)
+VSEL6  LSEL6  0  PWL(0 0  {t6} 0  {t6+rise} {vdd}  {t7+lag} {vdd}  {t7+lag+fall} 0)
+VSEL7  LSEL7  0  PWL(0 0  {t7} 0  {t7+rise} {vdd}  {t8+lag} {vdd}  {t8+lag+fall} 0)
+VSEL8  LSEL8  0  PWL(0 0  10u {vdd}  {t0+lag} {vdd}  {t0+lag+fall} 0
 +                    {t8} 0  {t8+rise} {vdd})
 
-VSELB0 DSELB0 0  PWL(0 0  10u {vdd}  {t0+lag} {vdd}  {t0+lag+fall} 0
+VSELB0 LSELB0 0  PWL(0 0  10u {vdd}  {t0+lag} {vdd}  {t0+lag+fall} 0
 +                    {t1} 0  {t1+rise} {vdd})
-VSELB1 DSELB1 0  PWL(0 0  10u {vdd}  {t1+lag} {vdd}  {t1+lag+fall} 0
+VSELB1 LSELB1 0  PWL(0 0  10u {vdd}  {t1+lag} {vdd}  {t1+lag+fall} 0
 +                    {t2} 0  {t2+rise} {vdd})
-VSELB2 DSELB2 0  PWL(0 0  10u {vdd}  {t2+lag} {vdd}  {t2+lag+fall} 0
+VSELB2 LSELB2 0  PWL(0 0  10u {vdd}  {t2+lag} {vdd}  {t2+lag+fall} 0
 +                    {t3} 0  {t3+rise} {vdd})
-VSELB3 DSELB3 0  PWL(0 0  10u {vdd}  {t3+lag} {vdd}  {t3+lag+fall} 0
+VSELB3 LSELB3 0  PWL(0 0  10u {vdd}  {t3+lag} {vdd}  {t3+lag+fall} 0
 +                    {t4} 0  {t4+rise} {vdd})
-VSELB4 DSELB4 0  PWL(0 0  10u {vdd}  {t4+lag} {vdd}  {t4+lag+fall} 0
+VSELB4 LSELB4 0  PWL(0 0  10u {vdd}  {t4+lag} {vdd}  {t4+lag+fall} 0
 +                    {t5} 0  {t5+rise} {vdd})
-VSELB5 DSELB5 0  PWL(0 0  10u {vdd}  {t5+lag} {vdd}  {t5+lag+fall} 0
+VSELB5 LSELB5 0  PWL(0 0  10u {vdd}  {t5+lag} {vdd}  {t5+lag+fall} 0
 +                    {t6} 0  {t6+rise} {vdd})
-VSELB6 DSELB6 0  PWL(0 0  10u {vdd}  {t6+lag} {vdd}  {t6+lag+fall} 0
+VSELB6 LSELB6 0  PWL(0 0  10u {vdd}  {t6+lag} {vdd}  {t6+lag+fall} 0
 +                    {t7} 0  {t7+rise} {vdd})
-VSELB7 DSELB7 0  PWL(0 0  10u {vdd}  {t7+lag} {vdd}  {t7+lag+fall} 0
+VSELB7 LSELB7 0  PWL(0 0  10u {vdd}  {t7+lag} {vdd}  {t7+lag+fall} 0
 +                    {t8} 0  {t8+rise} {vdd})
-VSELB8 DSELB8 0  PWL(0 0  {t0} 0  {t0+rise} {vdd}  {t8+lag} {vdd}  {t8+lag+fall} 0)
+VSELB8 LSELB8 0  PWL(0 0  {t0} 0  {t0+rise} {vdd}  {t8+lag} {vdd}  {t8+lag+fall} 0)
+
+BSEL0   DSEL0  0  V = v(LSEL0)*v(VDDA)/{vdd}
+BSEL1   DSEL1  0  V = v(LSEL1)*v(VDDA)/{vdd}
+BSEL2   DSEL2  0  V = v(LSEL2)*v(VDDA)/{vdd}
+BSEL3   DSEL3  0  V = v(LSEL3)*v(VDDA)/{vdd}
+BSEL4   DSEL4  0  V = v(LSEL4)*v(VDDA)/{vdd}
+BSEL5   DSEL5  0  V = v(LSEL5)*v(VDDA)/{vdd}
+BSEL6   DSEL6  0  V = v(LSEL6)*v(VDDA)/{vdd}
+BSEL7   DSEL7  0  V = v(LSEL7)*v(VDDA)/{vdd}
+BSEL8   DSEL8  0  V = v(LSEL8)*v(VDDA)/{vdd}
+BSELB0  DSELB0 0  V = v(LSELB0)*v(VDDA)/{vdd}
+BSELB1  DSELB1 0  V = v(LSELB1)*v(VDDA)/{vdd}
+BSELB2  DSELB2 0  V = v(LSELB2)*v(VDDA)/{vdd}
+BSELB3  DSELB3 0  V = v(LSELB3)*v(VDDA)/{vdd}
+BSELB4  DSELB4 0  V = v(LSELB4)*v(VDDA)/{vdd}
+BSELB5  DSELB5 0  V = v(LSELB5)*v(VDDA)/{vdd}
+BSELB6  DSELB6 0  V = v(LSELB6)*v(VDDA)/{vdd}
+BSELB7  DSELB7 0  V = v(LSELB7)*v(VDDA)/{vdd}
+BSELB8  DSELB8 0  V = v(LSELB8)*v(VDDA)/{vdd}
 
 RSEL0  DSEL0  SEL0   2k
 RSEL1  DSEL1  SEL1   2k
@@ -132,7 +162,8 @@ XBJT   VDDA VSS PB PC VSS
 +      VBE1 VBE2 IS DUMP  tayra_bjt
 VIS    IS    VBE2  0
 
-* wire loads as in tayra_analog, comparator gate on V_BE1
+* loads of the blocks around the array: the routes of tayra_analog, the
+* comparator's gate on V_BE1, and on V_BE2 the bottom plates of C2
 CWPB   PB    VSS   60f
 CWPC   PC    VSS   60f
 CWBE1  VBE1  VSS   40f
@@ -189,6 +220,35 @@ CWDUMP DUMP  VSS   20f
   end
 
   * -------------------------------------------------------------------------
+  * supply step: V_BE1 - V_BE2 against its level before each edge
+  * -------------------------------------------------------------------------
+  let dvbe_wave = v(VBE1) - v(VBE2)
+  let kick_mv = 0
+  let edge_at = bump
+  let edges = 0
+  while edges < 2
+    let t_before = edge_at - 10n
+    let t_after = edge_at + half - 10n
+    let before = 1e9
+    let high = 1e9
+    let low = 1e9
+    meas tran before find dvbe_wave at=$&t_before
+    meas tran high max dvbe_wave from=$&edge_at to=$&t_after
+    meas tran low min dvbe_wave from=$&edge_at to=$&t_after
+    if before = 1e9 or high = 1e9 or low = 1e9
+      echo "error: a measure of supply edge $&edges failed"
+      quit 1
+    end
+    let move_mv = max(abs(high - before), abs(before - low))/1m
+    if move_mv > kick_mv
+      let kick_mv = move_mv
+    end
+    echo "supply edge $&edges: V_BE1 - V_BE2 moves $&move_mv mV"
+    let edge_at = edge_at + half
+    let edges = edges + 1
+  end
+
+  * -------------------------------------------------------------------------
   * figures
   * -------------------------------------------------------------------------
   let vbe1_v = late
@@ -198,6 +258,7 @@ CWDUMP DUMP  VSS   20f
   echo "vbe1_v = $&vbe1_v"
   echo "dvbe_mv = $&dvbe_mv"
   echo "dvbe_spread_uv = $&dvbe_spread_uv"
+  echo "supply_kick_mv = $&kick_mv"
 .endc
 
 .end

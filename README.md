@@ -19,8 +19,8 @@ at the typical, slow and fast corners. The switching was repaired after the revi
 cut: S3 never leaves the current without a path, the multiplexer breaks before it makes, the
 keep-alive is steered at its drain, the comparator runs on a local copy of the bias, and the bias
 start-up holds in DC. The bipolar array, the switches and the capacitor bank are drawn in Magic
-and pass DRC and LVS with rows of their own, while the whole-sensor rows still run on the
-schematic. The real-number model and the datasheet come next.
+and pass DRC and LVS with rows of their own, and the whole-sensor rows run on their extraction.
+The real-number model and the datasheet come next.
 
 ## 1. Block diagram
 
@@ -110,6 +110,10 @@ One command runs the tests: the Python tests, then `signoff run` on every config
 
 `make blocks` runs the block testbenches of `benches/blocks/` at the typical corner.
 `make layout` draws the three cells into `build/layout/` from their Magic scripts, and
+`make extracted` writes the array's extracted netlist that the sign-off simulates (Magic's, with
+the schematic's `selft=0` on each npn13G2 and the shorted dummy units left out, by
+`scripts/array_netlist.py`). `make trim-schematic` runs the trim bench at tt, slow and fast on the
+schematics of the drawn cells, for comparison with the extracted figures (not part of CI).
 `make pictures` redraws their PNG views in `doc/` from those GDS files with
 `scripts/layout_png.py`. `make crossings` runs each block's shortest testbench, and the whole
 sensor, at the crossed corners that the specification's ranges allow (not part of CI); its
@@ -162,4 +166,4 @@ The table below lists where each part of the IP lies.
 | `tests/` | pytest tests, and planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations of the whole sensor and of each drawn cell, the locked limits and the open items |
 | `doc/` | the design review table, the design failures, the crossed corners and the layout pictures |
-| `scripts/` | kit headers, the check script, the crossed-corner runs and the layout pictures |
+| `scripts/` | kit headers, the check script, the crossed-corner runs, the array's netlist for simulation and the layout pictures |
