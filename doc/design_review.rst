@@ -429,7 +429,10 @@ own that runs the kit's DRC deck, LVS, extraction and rows on the extracted
 cell. The whole-sensor configuration simulates their extraction (the layout
 keys of ``signoff/tayra.toml``; the array through ``make extracted``, design
 failures 4.8), and ``make trim-schematic`` runs the trim bench on their
-schematics for comparison. The figures of the sections above are from the
+schematics for comparison. The error after trim at tt, slow and fast is
+0.155, 0.145 and 0.166 °C on the extracted core (CI run of commit 34d86b9)
+and 0.143, 0.127 and 0.154 °C on the schematics (``make trim-schematic`` on
+the same commit; at fast over 11 of the 12 points, design failures 4.10). The figures of the sections above are from the
 schematic, as each says.
 
 .. list-table::
@@ -464,7 +467,8 @@ schematic, as each says.
        its settled value, at most 20 µV; 0.1, 0.0 and 0.6 µV at tt, slow
        and fast on the extracted cell. ``supply_kick``: the move of
        V_BE1 − V_BE2 after a 100 mV supply edge with the selects riding on
-       VDDA, at most 0.5 mV; 0.244 to 0.258 mV (review finding A10).
+       VDDA, at most 0.5 mV; 0.256, 0.243 and 0.258 mV at tt, slow and fast
+       (review finding A10).
 
 9. Review of the second change of the architecture
 ==================================================
@@ -529,7 +533,7 @@ at tt and slow, and reported the six findings below.
        testbench ends with one period of the ripple row's square (100 mV
        edges of 1 µs) with every select riding on VDDA, and the array's
        configuration holds the move of V_BE1 − V_BE2 within half a period
-       to 0.5 mV (``supply_kick``). The extracted array gives 0.244 to
+       to 0.5 mV (``supply_kick``). The extracted array gives 0.243 to
        0.258 mV at tt, slow and fast; the same testbench gave 0.31 mV on the
        schematic and 11.8 mV with the first cut's 20 µm MB (by hand, tt).
      - Row ``supply_kick`` of ``signoff/tayra_bjt.toml`` at every corner;

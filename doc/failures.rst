@@ -507,3 +507,19 @@ its extraction. None comes from a model.
    DUMP's alone: the charge that S3's breaks leave on these nodes moves the
    untrimmed reading by up to 0.4 °C, so the drawn top level's extraction
    must replace these estimates.
+
+4.10 A schematic trim point stops without C2's bottom plates
+   ``make trim-schematic`` on commit 34d86b9 gave 0.1425 and 0.1265 °C at tt
+   and slow, but at fast the point at −20 °C, 3.6 V stopped at every step
+   cap (at 150.44 µs with 100 and 80 ns, at 1.69 µs in the rail ramp with
+   90 and 70 ns), so the sweep gave no figure there. Run on its own with
+   100 ns steps, the point stopped again at 150.44 µs; with the 500 fF that
+   stood for C2's bottom plates on V_BE2 before the bank was drawn it ran
+   (duty 0.386877), and on the extracted core, which carries about 1.2 pF
+   there, it ran as well (duty 0.387107). Cause: the kit's cap_cmim model
+   has no plate capacitance, so the schematic leaves V_BE2 with the 20 fF
+   of its route and the junctions alone. Not fixed: an ideal capacitor in
+   the bank's schematic would fail LVS, and the sign-off runs the extracted
+   bank. The schematic's error at fast is taken over the other 11 points,
+   0.1535 °C, from the run's own point files with the project's trim
+   (``python/tayra/trim.py``); with the by-hand point it is the same.

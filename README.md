@@ -50,38 +50,47 @@ The real-number model and the datasheet come next.
 ## 2. Results
 
 The table below gives each figure with its limit and the run that made it. Every figure of the
-whole sensor comes from the schematic: xschem leaf cells, the SPICE level above with estimated
-wire loads, and the logic under d_cosim. The rows of the drawn cells come from their extraction.
-None comes from a model. "CI run" is `.ci/run` on a clean clone of the circuits, decks and
-scripts of this state (`make check`, which runs `signoff run` on every configuration in
-`signoff/`); only the list of open items and the documents changed after it, when the untrimmed
-spread was listed again. A CI run leaves its figures in `build/signoff/NAME/spec/table.md`.
+whole sensor comes from the extracted core: the three drawn cells as Magic extracts them (the
+array through `make extracted`), the bias, comparator and level shifters from their xschem
+schematics, the SPICE level above with estimated loads on the routes between blocks, which are
+not drawn yet, and the logic under d_cosim. The rows of the drawn cells come from their own
+extraction. None comes from a model. "CI run" is `.ci/run` on a clean clone of commit 34d86b9
+(`make check`, which runs `signoff run` on every configuration in `signoff/`); only the
+documents and the reasons in the list of open items changed after it. A CI run leaves its
+figures in `build/signoff/NAME/spec/values.csv`. "Schematic" figures are those of the same
+benches with the schematics of the drawn cells, from the run named in their row.
 
 | Figure | Condition | Value | Limit | Run |
 |---|---|---|---|---|
-| Pair word against edge-time duty | tt, 3.0 V, 27 °C | 0.25 counts | 2.5 counts | CI run |
-| Pair word against edge-time duty | tt / slow / fast, at −20 and 85 °C | 0.08, 0.39 / 0.33, 0.51 / 0.29, 0.50 counts | 2.5 counts | CI run |
-| Pair duty, second pair after the hold | tt, 3.0 V, −20 / 27 / 85 °C | 0.386130 / 0.456392 / 0.543224 | | CI run |
-| IS from V_BE1 while S3 breaks (F2, V1) | tt / slow / fast | 77.2 / 59.6 / 94.4 mV | 200 mV | CI run |
-| V_BE2 below its Φ2 level (F3) | tt / slow / fast | 2.33 / 1.25 / 3.31 mV | 10 mV | CI run |
-| PB or PC against VDDA after an edge (F4) | tt / slow / fast | 2.39 / 1.34 / 3.59 mV | 1 mV | CI run, open in `signoff/pending` |
-| V_BE2 over the last 2 µs of Φ3 (F4) | tt / slow / fast | 0.038 / 0.052 / 0.011 µV | 20 µV | CI run |
-| Error after the two-point trim at 0 and 70 °C | 12 points, −20 to 85 °C, 2.2 to 3.6 V, at tt / slow / fast | 0.143 / 0.129 / 0.158 °C | ±2.0 °C | CI run; five of the 36 points were run again after a solver stop |
-| Untrimmed reading, σ over seeds | tt, 3.0 V, 27 °C, one DEM cycle | 0.433 °C over the 17 seeds that ran | 1.0 °C | CI run; 3 of 20 seeds stop at every step cap, open |
-| Supply sensitivity | tt / slow / fast, 27 °C, 2.2 / 3.0 / 3.6 V | 0.080 / 0.084 / 0.073 °C/V | 0.5 °C/V | CI run |
-| Reading at 2.1 V against 2.2 V (F9) | slow, −20 °C | 0.0005 °C | 0.5 °C | CI run |
-| Reading shift under 40 kHz square ripple of ±50 mV (stretch) | tt / slow / fast | 0.047 / 0.012 / 0.041 °C | 1 °C | CI run |
-| VDDA current over a pair | tt, 3.0 V, 27 °C | 1.73 µA | 3 µA | CI run |
-| Bias settling, worst of four cases | tt / slow / fast, −20 / 85 °C | 24.0 / 18.0, 27.0 / 19.4, 21.8 / 16.3 µs | 50 µs | CI run |
-| C2/C1 of the drawn bank (`alpha`) | tt / slow / fast, extracted | 9.2393 / 9.2402 / 9.2381 | 9.20375 to 9.29625 | CI run |
-| V_BE2 fall at a multiplexer move of the drawn switches | tt / slow / fast, extracted | 3.62 / 2.59 / 4.63 mV | 10 mV | CI run |
-| V_BE1 after a DEM step of the drawn array | tt / slow / fast, extracted | 0.1 / 0.0 / 0.6 µV | 20 µV | CI run |
+| Pair word against edge-time duty | tt, 3.0 V, 27 °C | 0.23 counts | 2.5 counts | CI run |
+| Pair word against edge-time duty | tt / slow / fast, at −20 and 85 °C | 0.24, 0.29 / 0.12, 0.55 / 0.29, 0.40 counts | 2.5 counts | CI run |
+| Pair duty, second pair after the hold | tt, 3.0 V, −20 / 27 / 85 °C | 0.386344 / 0.456600 / 0.543429 | | CI run |
+| IS from V_BE1 while S3 breaks (F2, V1) | tt / slow / fast | 103.5 / 85.3 / 119.0 mV | 200 mV | CI run |
+| V_BE2 below its Φ2 level (F3) | tt / slow / fast | 5.13 / 6.24 / 3.59 mV | 10 mV | CI run |
+| PB or PC against VDDA after an edge (F4) | tt / slow / fast | 2.31 / 1.22 / 3.43 mV | 1 mV | CI run, open in `signoff/pending` |
+| V_BE2 over the last 2 µs of Φ3 (F4) | tt / slow / fast | 0.055 / 0.017 / 0.036 µV | 20 µV | CI run |
+| Error after the two-point trim at 0 and 70 °C | 12 points, −20 to 85 °C, 2.2 to 3.6 V, at tt / slow / fast | 0.155 / 0.145 / 0.166 °C | ±2.0 °C | CI run |
+| Error after the two-point trim, schematics of the drawn cells | the same points | 0.143 / 0.127 / 0.154 °C | ±2.0 °C | `make trim-schematic` on 34d86b9; at fast over 11 of 12 points, as one stops at every step cap (design failures, 4.10) |
+| Untrimmed reading, σ over seeds | tt, 3.0 V, 27 °C, one DEM cycle | 0.525 °C over the 18 seeds that ran | 1.0 °C | CI run; 2 of 20 seeds stop at every step cap, open |
+| Supply sensitivity | tt / slow / fast, 27 °C, 2.2 / 3.0 / 3.6 V | 0.087 / 0.097 / 0.063 °C/V | 0.5 °C/V | CI run |
+| Reading at 2.1 V against 2.2 V (F9) | slow, −20 °C | 0.009 °C | 0.5 °C | CI run |
+| Reading shift under 40 kHz square ripple of ±50 mV (stretch) | tt / slow / fast | 0.070 / 0.020 / 0.181 °C | 1 °C | CI run |
+| VDDA current over a pair | tt, 3.0 V, 27 °C | 1.74 µA | 3 µA | CI run |
+| Bias settling, worst of four cases | tt / slow / fast, −20 / 85 °C | 24.2 / 18.2, 27.6 / 19.5, 21.9 / 16.5 µs | 50 µs | CI run |
+| C2/C1 of the drawn bank (`alpha`) | tt / slow / fast, extracted bank | 9.2393 / 9.2402 / 9.2381 | 9.20375 to 9.29625 | CI run |
+| V_BE2 fall at a multiplexer move of the drawn switches | tt / slow / fast, extracted switches | 3.62 / 2.59 / 4.63 mV | 10 mV | CI run |
+| V_BE1 after a DEM step of the drawn array | tt / slow / fast, extracted array | 0.1 / 0.1 / 0.6 µV | 20 µV | CI run |
+| V_BE1 − V_BE2 after a 100 mV supply edge, selects on VDDA | tt / slow / fast, extracted array | 0.256 / 0.243 / 0.258 mV | 0.5 mV | CI run |
 
-The own rows of the repairs (F2, F3, F4 and F9) stand in `signoff/tayra.toml` beside the locked
-rows and are judged at tt, slow and fast. Each drawn cell's configuration also runs the kit's DRC
-deck, which finds no error, and LVS, which matches. Rows not met and parts not built yet are
-listed in `signoff/pending` with their reasons. The crossed corners, which are not part of CI,
-are in `doc/crossings.rst`.
+The schematic figures of the same CI benches, before the cells were extracted into the whole
+sensor, were 0.143 / 0.129 / 0.158 °C after trim, σ 0.433 °C over 17 seeds, 77 / 60 / 94 mV of
+IS stray and 2.3 / 1.3 / 3.3 mV of V_BE2 fall at tt / slow / fast (CI run of cb08a9d, with the
+wire loads that the drawn cells then had in their place). The own rows of the repairs (F2, F3, F4
+and F9) stand in `signoff/tayra.toml` beside the locked rows and are judged at tt, slow and fast.
+Each drawn cell's configuration also runs the kit's DRC deck, which finds no error, and LVS,
+which matches. Rows not met and parts not built yet are listed in `signoff/pending` with their
+reasons. The crossed corners, which are not part of CI and ran on the schematic, are in
+`doc/crossings.rst`.
 
 ## 3. Tools
 
@@ -122,7 +131,8 @@ results are in `doc/crossings.rst`.
 ### 4.1 CPU time
 
 One chopped pair of the whole sensor with its logic has a budget of 20 s of CPU. The table below
-gives what one pair costs, before the repairs and now. Every run simulates the schematic.
+gives what one pair costs, before the repairs and after them. Every run of the table simulates
+the schematic.
 
 | Run | Condition | CPU time | Time points | Rejected |
 |---|---|---|---|---|
@@ -141,11 +151,11 @@ points instead of about 1,000. The step cap does not set the cost: a trim point 
 3.0 V took 127 s with steps of up to 200 ns and 126 s with 100 ns (sweep point run on its own).
 The pair misses its budget and stands in `signoff/pending` (`cpu_budget`).
 
-`.ci/run` prints its wall time, the CPU time of all its children and the core count. The CI run
-above took 5,331 s on 8 cores and 40,177 s of CPU (11.2 hours), and a second clean-clone run of
-this state, with the spread listed again and the same figures, took 4,282 s and 32,203 s
-(8.9 hours) and ended with `check: 5 passed, 0 failed`. Both are over the 45 minutes and
-3.5 hours of the budget, so CI would not fit 120 minutes on a 2-core machine. The same decks cost
+`.ci/run` prints its wall time, the CPU time of all its children and the core count. On the
+schematic, clean-clone CI runs took 5,331 s on 8 cores and 40,177 s of CPU (11.2 hours), and
+4,282 s and 32,203 s (8.9 hours). The CI run of the results above, on the extracted core, took
+4,897 s and 35,034 s (9.7 hours) and ended with `check: 5 passed, 0 failed`. All are over the
+45 minutes and 3.5 hours of the budget, so CI would not fit 120 minutes on a 2-core machine. The same decks cost
 more CPU under CI's load than on their own: the conversion deck at tt took 225 s there against
 160 s alone, and one mismatch seed 1,300 s against 636 s. The twenty mismatch seeds, each a
 3.2 ms DEM cycle, take the largest share, and half of them ran more than once after a solver stop
