@@ -432,8 +432,10 @@ failures 4.8), and ``make trim-schematic`` runs the trim bench on their
 schematics for comparison. The error after trim at tt, slow and fast is
 0.155, 0.145 and 0.166 °C on the extracted core (CI run of commit 34d86b9)
 and 0.143, 0.127 and 0.154 °C on the schematics (``make trim-schematic`` on
-the same commit; at fast over 11 of the 12 points, design failures 4.10). The figures of the sections above are from the
-schematic, as each says.
+the same commit; at fast over 11 of the 12 points, design failures 4.10).
+The rows of the table below are from the same CI run, each on its extracted
+cell. The figures of the sections above are from the schematic, as each
+says.
 
 .. list-table::
    :header-rows: 1
@@ -464,7 +466,7 @@ schematic, as each says.
        identical neighbours; equal unit lines of 53.45 µm to one switch slot
        each; the mirror sources as matched neighbours. 106.7 × 76.15 µm.
      - ``vbe1_settle``: V_BE1 4 µs after each of the nine DEM steps against
-       its settled value, at most 20 µV; 0.1, 0.0 and 0.6 µV at tt, slow
+       its settled value, at most 20 µV; 0.1, 0.1 and 0.6 µV at tt, slow
        and fast on the extracted cell. ``supply_kick``: the move of
        V_BE1 − V_BE2 after a 100 mV supply edge with the selects riding on
        VDDA, at most 0.5 mV; 0.256, 0.243 and 0.258 mV at tt, slow and fast
@@ -534,7 +536,8 @@ at tt and slow, and reported the six findings below.
        edges of 1 µs) with every select riding on VDDA, and the array's
        configuration holds the move of V_BE1 − V_BE2 within half a period
        to 0.5 mV (``supply_kick``). The extracted array gives 0.243 to
-       0.258 mV at tt, slow and fast; the same testbench gave 0.31 mV on the
+       0.258 mV at tt, slow and fast (CI run of commit 34d86b9); the same
+       testbench gave 0.31 mV on the
        schematic and 11.8 mV with the first cut's 20 µm MB (by hand, tt).
      - Row ``supply_kick`` of ``signoff/tayra_bjt.toml`` at every corner;
        the ripple row of the whole sensor on the extracted core.

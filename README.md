@@ -56,7 +56,8 @@ schematics, the SPICE level above with estimated loads on the routes between blo
 not drawn yet, and the logic under d_cosim. The rows of the drawn cells come from their own
 extraction. None comes from a model. "CI run" is `.ci/run` on a clean clone of commit 34d86b9
 (`make check`, which runs `signoff run` on every configuration in `signoff/`); only the
-documents and the reasons in the list of open items changed after it. A CI run leaves its
+documents and the reasons in the list of open items changed after it, and a clean-clone CI run
+of commit 203337e gave the same figures. A CI run leaves its
 figures in `build/signoff/NAME/spec/values.csv`. "Schematic" figures are those of the same
 benches with the schematics of the drawn cells, from the run named in their row.
 
@@ -151,15 +152,22 @@ points instead of about 1,000. The step cap does not set the cost: a trim point 
 3.0 V took 127 s with steps of up to 200 ns and 126 s with 100 ns (sweep point run on its own).
 The pair misses its budget and stands in `signoff/pending` (`cpu_budget`).
 
-`.ci/run` prints its wall time, the CPU time of all its children and the core count. On the
-schematic, clean-clone CI runs took 5,331 s on 8 cores and 40,177 s of CPU (11.2 hours), and
-4,282 s and 32,203 s (8.9 hours). The CI run of the results above, on the extracted core, took
-4,897 s and 35,034 s (9.7 hours) and ended with `check: 5 passed, 0 failed`. All are over the
-45 minutes and 3.5 hours of the budget, so CI would not fit 120 minutes on a 2-core machine. The same decks cost
-more CPU under CI's load than on their own: the conversion deck at tt took 225 s there against
-160 s alone, and one mismatch seed 1,300 s against 636 s. The twenty mismatch seeds, each a
-3.2 ms DEM cycle, take the largest share, and half of them ran more than once after a solver stop
-(design failures, 1.16).
+`.ci/run` prints its wall time, the CPU time of all its children and the core count. The table
+below gives the clean-clone CI runs, each ending with `check: 5 passed, 0 failed` but the first.
+All are over the 45 minutes and 3.5 hours of the budget, so CI would not fit 120 minutes on a
+2-core machine.
+
+| Commit | Core simulated | Wall time on 8 cores | CPU time | Verdict |
+|---|---|---|---|---|
+| a9f64cf | schematic | 5,331 s | 40,177 s (11.2 hours) | SIGNOFF FAIL on the untrimmed spread, then not listed |
+| cb08a9d | schematic | 4,282 s | 32,203 s (8.9 hours) | passed |
+| 34d86b9 | extracted | 4,897 s | 35,034 s (9.7 hours) | passed |
+| 203337e | extracted | 4,625 s | 33,176 s (9.2 hours) | passed |
+
+The same decks cost more CPU under CI's load than on their own: the conversion deck at tt took
+225 s there against 160 s alone, and one mismatch seed 1,300 s against 636 s. The twenty
+mismatch seeds, each a 3.2 ms DEM cycle, take the largest share, and several of them run more
+than once after a solver stop (design failures, 1.16).
 
 ## 5. Contents
 
