@@ -83,14 +83,22 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/drawing.tcl
 # The array as Magic extracts it (signoff extract, which matches it against
 # its schematic first), with the schematic's selft=0 put back on each
 # npn13G2 and the shorted dummy units left out by scripts/array_netlist.py;
-# both sign-off configurations simulate it.
-EXTRACTED := $(BUILD)/extracted/tayra_bjt_sim.spice
+# both sign-off configurations simulate it. The switches and the capacitor
+# bank are extracted for `make conversion`, which runs outside the sign-off.
+ARRAY     := $(BUILD)/extracted/tayra_bjt_sim.spice
+EXTRACTED := $(ARRAY) $(BUILD)/extracted/tayra_switches.spice $(BUILD)/extracted/tayra_capbank.spice
 
 .PHONY: extracted
 all: extracted
 extracted: $(EXTRACTED)
 
-$(EXTRACTED): $(BUILD)/layout/tayra_bjt.gds $(BUILD)/xschem/tayra_bjt.spice scripts/array_netlist.py
+$(BUILD)/extracted/tayra_switches.spice $(BUILD)/extracted/tayra_capbank.spice: \
+  $(BUILD)/extracted/%.spice: $(BUILD)/layout/%.gds $(BUILD)/xschem/%.spice
+	@rm -f $@
+	signoff extract signoff/$*.toml $* --out $(BUILD)/signoff/extract-$*
+	@test -s $@ || { echo "extraction of $* not written" >&2; exit 1; }
+
+$(ARRAY): $(BUILD)/layout/tayra_bjt.gds $(BUILD)/xschem/tayra_bjt.spice scripts/array_netlist.py
 	@rm -f $@ $(BUILD)/extracted/tayra_bjt.spice
 	signoff extract -D array= signoff/tayra_bjt.toml tayra_bjt
 	python3 scripts/array_netlist.py $(BUILD)/extracted/tayra_bjt.spice $@
@@ -152,9 +160,9 @@ test:
 check: all
 	bash scripts/check.sh
 
-# one typical-corner conversion: duty, word and reading
+# one typical-corner conversion of the extracted core: duty, word and reading
 conversion: all
-	signoff sim signoff/tayra.toml conversion --corner tt --at temp=27
+	python3 scripts/conversion.py
 
 clean:
 	rm -rf $(BUILD)

@@ -18,10 +18,14 @@ VLOGIC   LOGIC    0        PWL(0 0 5u {vddl})
 RLOGIC   LOGIC    VDDL     10
 CLOGIC   VDDL     0        100p
 
+* The measured pair ends near 1 ms at 2.2 V and -20 degC.
+.param tstop = {vdd < 2.6 ? 1.1m : 0.75m}
+.csparam tstop = {tstop}
+
 .control
   set num_threads=1
   save v(xsensor.s1_h) v(xsensor.s2_h) v(cmp) v(valid) v(word) i(vbat)
-  tran 100n 0.7m 0 100n uic
+  tran 100n $&tstop 0 100n uic
   rusage all
 
   * the measured pair runs from the third C1 phase to the fifth, after the

@@ -71,7 +71,7 @@ C {lab_pin.sym} 340 390 0 1 {name=l33 lab=RELEASE}
 C {lab_pin.sym} 300 420 0 0 {name=l34 lab=VDDL}
 C {lab_pin.sym} 340 450 0 1 {name=l35 lab=HIGHB}
 C {lab_pin.sym} 340 420 0 1 {name=l36 lab=VDDA}
-T {about 1 nA with VDDL up} 360 465 0 0 0.2 0.2 {}
+T {1 nA at tt, 15 nA at fast, 85 degC} 360 465 0 0 0.2 0.2 {}
 T {output drivers} -100 585 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -60 680 0 0 {name=M8 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -40 650 0 1 {name=l37 lab=VDDA}

@@ -107,27 +107,39 @@ make and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
 
 ## 4. Use
 
-On a fresh machine with the tools above, one command builds everything and runs one conversion
-of the whole sensor with its logic at the typical corner, printing the pair duty, the duty word
-and the untrimmed reading:
+The project runs on a machine that has the tools of section 3 on its PATH and the IHP SG13G2
+kit installed. Before the first command, set `PDK_ROOT` to the folder that holds
+`ihp-sg13g2` (`/opt/pdk` on the project's machines) and make sure that `HOME` is a writable
+folder, because xschem keeps its settings in `~/.xschem`. Nothing else needs to be set up: the
+make targets build the netlists, the logic's d_cosim library, the layouts and their extraction
+in `build/`, and `make test` installs pytest with pip when the machine lacks it.
+
+    export PDK_ROOT=/opt/pdk
+
+One command builds everything and runs one conversion of the whole sensor with its logic at the
+typical corner (3.0 V, 27 °C) on the extracted core. It prints its progress while ngspice runs,
+about three minutes, and ends with a table of the pair duty, the duty word, the word's distance
+from the edge-time duty in clock counts, and the untrimmed reading on the nominal line that it
+names. The run's files stay in `build/conversion/`.
 
     make conversion
 
 One command runs the tests: the Python tests, then `signoff run` on every configuration in
-`signoff/`, then the open items. CI calls it.
+`signoff/`, then the open items. CI calls it, through `.ci/run`, which also installs the Debian
+and Python packages that the tests use. A whole run takes over an hour on 8 cores.
 
     make check
 
-`make blocks` runs the block testbenches of `benches/blocks/` at the typical corner.
-`make layout` draws the three cells into `build/layout/` from their Magic scripts, and
-`make extracted` writes the array's extracted netlist that the sign-off simulates (Magic's, with
-the schematic's `selft=0` on each npn13G2 and the shorted dummy units left out, by
-`scripts/array_netlist.py`). `make trim-schematic` runs the trim bench at tt, slow and fast on the
-schematics of the drawn cells, for comparison with the extracted figures (not part of CI).
-`make pictures` redraws their PNG views in `doc/` from those GDS files with
-`scripts/layout_png.py`. `make crossings` runs each block's shortest testbench, and the whole
-sensor, at the crossed corners that the specification's ranges allow (not part of CI); its
-results are in `doc/crossings.rst`.
+`make test` runs the Python tests alone. `make blocks` runs the block testbenches of
+`benches/blocks/` at the typical corner. `make layout` draws the three cells into
+`build/layout/` from their Magic scripts, and `make extracted` writes their extracted netlists:
+the array's is Magic's with the schematic's `selft=0` on each npn13G2 and the shorted dummy units
+left out, by `scripts/array_netlist.py`, and the sign-off simulates it. `make trim-schematic`
+runs the trim bench at tt, slow and fast on the schematics of the drawn cells, for comparison
+with the extracted figures (not part of CI). `make pictures` redraws their PNG views in `doc/`
+from those GDS files with `scripts/layout_png.py`. `make crossings` runs each block's shortest
+testbench, and the whole sensor, at the crossed corners that the specification's ranges allow
+(not part of CI); its results are in `doc/crossings.rst`.
 
 ### 4.1 CPU time
 
