@@ -145,11 +145,16 @@ trim-schematic: all
 # Tests and sign-off
 # ---------------------------------------------------------------------------
 
-test:
+# pytest is installed when the machine lacks it
+.PHONY: pytest
+pytest:
+	@python3 -c 'import pytest' 2>/dev/null || python3 -m pip install --quiet pytest
+
+test: pytest
 	python3 -m pytest -q tests
 
 # pytest, then signoff on every configuration, then the open items
-check: all
+check: all pytest
 	bash scripts/check.sh
 
 # one typical-corner conversion: duty, word and reading
