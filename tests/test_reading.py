@@ -117,3 +117,21 @@ def test_pair_kind_prints_the_measured_duty(tmp_path, capsys):
     assert main(["pair", str(path)]) == 0
     duty = float(capsys.readouterr().out.split("duty = ")[1])
     assert duty == pytest.approx(SHIFTED_DUTY, abs=5e-5)
+
+
+@pytest.mark.parametrize("readings_c, expected", [
+    ({2.2: 27.0, 3.0: 28.2, 3.6: 28.3}, 1.2 / 0.8),        # worst between the lowest two
+    ({2.2: 27.0, 3.0: 25.8, 3.6: 25.9}, 1.2 / 0.8),        # the same, falling
+    ({2.2: 27.1, 3.0: 27.0, 3.6: 26.1}, 0.9 / 0.6),        # worst between the highest two, falling
+])
+def test_sensitivity_is_the_largest_change_of_either_sign(readings_c, expected):
+    duties = {vdd: ptat(reading) for vdd, reading in readings_c.items()}
+    assert sensitivity_c_per_v(duties, 27.0) == pytest.approx(expected, rel=1e-3)
+
+
+def test_supply_given_twice_fails(tmp_path, capsys):
+    table = synthetic(tmp_path / "a.txt", PHASES, TRUE_DUTY, AFTER_PAIRS)
+    assert main(["supply", str(table), str(table), str(table), "--vdd", "2.2", "3.0", "3.0"]) == 1
+    captured = capsys.readouterr()
+    assert "a supply is given twice" in captured.err
+    assert "sensitivity_c_per_v" not in captured.out

@@ -105,3 +105,65 @@ def test_duty_out_of_range_fails(tmp_path):
     path = write(tmp_path / "results.csv", "temp_c,vdd_v,duty\n0,3.0,1.42\n")
     with pytest.raises(TrimError, match="outside"):
         read_results(path)
+
+
+# largest error of either sign, in either order
+
+def offset_points(offsets_c):
+    """Points on the straight line, read high or low by the given degC."""
+    points = [Point(0, 3.0, ptat(0)), Point(70, 3.0, ptat(70))]
+    points += [Point(t, 3.0, ptat(t + offset)) for t, offset in offsets_c]
+    return points
+
+
+@pytest.mark.parametrize("offsets_c", [
+    [(27, -2.0), (50, 0.5)],
+    [(50, 0.5), (27, -2.0)],
+    [(27, 2.0), (50, -0.5)],
+    [(50, -0.5), (27, 2.0)],
+])
+def test_error_max_is_the_largest_of_either_sign(offsets_c):
+    assert error_max(offset_points(offsets_c)) == pytest.approx(2.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("offsets_c", [[(27, -2.0), (50, 0.5)], [(50, 0.5), (27, -2.0)]])
+def test_main_prints_the_largest_error_of_either_sign(tmp_path, capsys, offsets_c):
+    rows = "".join(f"{p.temp_c:g},{p.vdd_v:g},{p.duty:.12f}\n" for p in offset_points(offsets_c))
+    path = write(tmp_path / "results.csv", "temp_c,vdd_v,duty\n" + rows)
+    assert main([str(path)]) == 0
+    assert "error_max_c = 2.0000" in capsys.readouterr().out
+
+
+# garbled results files
+
+@pytest.mark.parametrize("row", ["nan,3.0,0.42", "27,inf,0.42", "27,3.0,nan", "-inf,3.0,0.42"])
+def test_value_that_is_not_finite_fails(tmp_path, row):
+    path = write(tmp_path / "results.csv", f"temp_c,vdd_v,duty\n0,3.0,0.42\n{row}\n70,3.0,0.53\n")
+    with pytest.raises(TrimError, match="results.csv:3: value is not finite"):
+        read_results(path)
+
+
+@pytest.mark.parametrize("second", ["27,3.0,0.465", "27.0,3.00,0.46", "0,3.0,0.43"])
+def test_repeated_point_fails(tmp_path, second):
+    text = f"temp_c,vdd_v,duty\n0,3.0,0.42\n27,3.0,0.46\n70,3.0,0.53\n{second}\n"
+    path = write(tmp_path / "results.csv", text)
+    with pytest.raises(TrimError, match="results.csv:5: a second result at"):
+        read_results(path)
+
+
+def test_same_temperature_at_another_supply_is_kept(tmp_path):
+    text = "temp_c,vdd_v,duty\n0,3.0,0.42\n27,3.0,0.46\n27,3.6,0.461\n70,3.0,0.53\n"
+    assert len(read_results(write(tmp_path / "results.csv", text))) == 4
+
+
+def test_repeated_trim_point_fails():
+    points = [Point(t, 3.0, ptat(t)) for t in GRID] + [Point(70, 3.0, ptat(70.5))]
+    with pytest.raises(TrimError, match="2 results at 70 degC and 3 V"):
+        error_max(points)
+
+
+@pytest.mark.parametrize("header", ["temp_c,vdd_v,duty,duty", "temp_c,temp_c,duty"])
+def test_repeated_column_fails(tmp_path, header):
+    path = write(tmp_path / "results.csv", f"{header}\n0,3.0,0.42,0.42\n")
+    with pytest.raises(TrimError, match="first line"):
+        read_results(path)

@@ -91,6 +91,8 @@ def main(argv: list[str] | None = None) -> int:
         elif arguments.kind == "supply":
             if len(arguments.vdd) != len(arguments.tables):
                 raise EdgeError("give one --vdd for each table")
+            if len(set(arguments.vdd)) != len(arguments.vdd):
+                raise EdgeError("a supply is given twice in --vdd")
             duties = [measured_duty(table) for table in arguments.tables]
             for vdd, duty in zip(arguments.vdd, duties):
                 print(f"duty at {vdd:g} V: {duty:.6f}")

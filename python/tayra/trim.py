@@ -106,6 +106,9 @@ def read_results(path: str | Path) -> list[Point]:
             raise TrimError(f"{path}:{number}: value is not finite")
         if not 0.0 < duty < 1.0:
             raise TrimError(f"{path}:{number}: duty {duty} lies outside 0 to 1")
+        if any(math.isclose(point.temp_c, temp) and math.isclose(point.vdd_v, vdd)
+               for point in points):
+            raise TrimError(f"{path}:{number}: a second result at {temp:g} degC and {vdd:g} V")
         points.append(Point(temp, vdd, duty))
     if not points:
         raise TrimError(f"{path}: no results")
