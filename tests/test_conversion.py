@@ -11,8 +11,8 @@ STEP = 10e-9
 HIGH = 3.0
 
 
-def synthetic(path, phases, word_value, valid_at):
-    """A table with S1, S2, cmp, valid and word columns.
+def timeline(phases):
+    """S1 and S2 open intervals, comparator trips and end of a run.
 
     phases lists (t_vbe, t_dvbe) per conversion in seconds.
     """
@@ -25,7 +25,21 @@ def synthetic(path, phases, word_value, valid_at):
         s2_open.append((c2, c2 + t_dvbe + 1e-6))
         trips.append(c2 + t_dvbe)
         start = c2 + t_dvbe + 10e-6
-    end = start + 5e-6
+    return s1_open, s2_open, trips, start + 5e-6
+
+
+def pair_ends(phases):
+    trips = timeline(phases)[2]
+    return trips[3::4]
+
+
+def strobed(path, phases, strobes):
+    """A table with S1, S2, cmp, valid and word columns.
+
+    strobes lists (time, word) for each valid strobe; the word holds from
+    its strobe to the next.
+    """
+    s1_open, s2_open, trips, end = timeline(phases)
 
     def level(windows, t):
         return any(a <= t < b for a, b in windows)
@@ -36,12 +50,22 @@ def synthetic(path, phases, word_value, valid_at):
         s1 = 0.0 if level(s1_open, t) else HIGH
         s2 = 0.0 if level(s2_open, t) else HIGH
         cmp = 1.2 if any(trip <= t < trip + 0.5e-6 for trip in trips) else 0.0
-        valid = 1.2 if valid_at <= t < valid_at + 125e-9 else 0.0
-        word = word_value if t >= valid_at else 0.0
+        valid = 1.2 if any(when <= t < when + 125e-9 for when, _ in strobes) else 0.0
+        word = ([value for when, value in strobes if when <= t] or [0.0])[-1]
         rows.append(f"{t:.12e} {s1} {s2} {cmp} {valid} {word:.12e}")
         t += STEP
     path.write_text("time s1 s2 cmp valid word\n" + "\n".join(rows) + "\n")
     return path
+
+
+def synthetic(path, phases, word_value, valid_at):
+    return strobed(path, phases, [(valid_at, word_value)])
+
+
+def duty_of(pair_phases):
+    t_vbe = sum(phase[0] for phase in pair_phases)
+    t_dvbe = sum(phase[1] for phase in pair_phases)
+    return t_dvbe / (t_vbe + t_dvbe)
 
 
 PHASES = [(60e-6, 51e-6), (60.4e-6, 50.6e-6), (60e-6, 51e-6), (60.4e-6, 50.6e-6)]
@@ -68,11 +92,15 @@ def test_word_error_in_counts(tmp_path):
 
 
 def test_swapped_switch_columns_are_caught(tmp_path):
-    path = synthetic(tmp_path / "run.txt", PHASES, TRUE_DUTY, 470e-6)
-    table = read_table(path)
+    table = read_table(synthetic(tmp_path / "run.txt", PHASES, TRUE_DUTY, 470e-6))
     found = pairs(conversions(table, "s2", "s1", "cmp"))
-    # with S1 and S2 swapped every C1 phase would start after its C2 phase
-    assert not found or abs(found[0].duty - TRUE_DUTY) > 0.05
+    # each C2 phase then reads as a C1 phase and the next C1 phase as its C2,
+    # which turns the duty over, and the word shows it
+    assert len(found) == 1
+    assert found[0].duty == pytest.approx(1 - TRUE_DUTY, abs=5e-5)
+    errors = word_errors(found, words(table, "valid", "word"))
+    total_counts = (120.4 + 101.6) * 8
+    assert errors == pytest.approx([(2 * TRUE_DUTY - 1) * total_counts], rel=1e-3)
 
 
 def test_main_prints_figures(tmp_path, capsys):
@@ -111,3 +139,60 @@ def test_too_few_pairs_fails(tmp_path):
     with pytest.raises(EdgeError):
         word_errors(found, [])
 
+
+# unequal pairs, several words
+
+UNEQUAL = PHASES[:2] + [(61e-6, 51.3e-6), (61.4e-6, 50.9e-6)]
+THIRD = [(59e-6, 52e-6), (59.4e-6, 51.6e-6)]
+
+
+def test_main_prints_pair_times_in_microseconds(tmp_path, capsys):
+    ends = pair_ends(UNEQUAL)
+    path = strobed(tmp_path / "run.txt", UNEQUAL, [(ends[1] + 10e-6, duty_of(UNEQUAL[2:]))])
+    assert main([str(path)]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    # the times are those of one conversion, the mean of the pair's two
+    expected = {
+        "pair1_t_vbe_us":  60.2,
+        "pair1_t_dvbe_us": 50.8,
+        "pair1_duty":      TRUE_DUTY,
+        "pair2_t_vbe_us":  61.2,
+        "pair2_t_dvbe_us": 51.1,
+        "pair2_duty":      duty_of(UNEQUAL[2:]),
+        "pair_step":       duty_of(UNEQUAL[2:]) - TRUE_DUTY,
+        "duty":            duty_of(UNEQUAL[2:]),
+    }
+    for name, value in expected.items():
+        tolerance = 0.01 if name.endswith("_us") else 1e-4
+        assert float(figures[name]) == pytest.approx(value, abs=tolerance), name
+    assert float(figures["word_error_counts"]) < 0.1
+
+
+def test_each_word_is_checked_against_the_last_pair_before_it(tmp_path):
+    phases = UNEQUAL + THIRD
+    duties = [duty_of(phases[index:index + 2]) for index in (0, 2, 4)]
+    strobes = [(end + 10e-6, duty) for end, duty in zip(pair_ends(phases), duties)]
+    table = read_table(strobed(tmp_path / "run.txt", phases, strobes))
+    found = pairs(conversions(table, "s1", "s2", "cmp"))
+    assert [pair.duty for pair in found] == pytest.approx(duties, abs=5e-5)
+    assert word_errors(found, words(table, "valid", "word")) == pytest.approx([0, 0, 0], abs=0.1)
+
+
+@pytest.mark.parametrize("errors", [(-2.0, 1.0), (1.0, -2.0)])
+def test_main_word_error_is_the_largest_in_either_order(tmp_path, capsys, errors):
+    strobes = []
+    for index, (end, error) in enumerate(zip(pair_ends(UNEQUAL), errors)):
+        pair = UNEQUAL[2 * index:2 * index + 2]
+        counts = sum(sum(phase) for phase in pair) * 8e6
+        strobes.append((end + 10e-6, duty_of(pair) + error / counts))
+    assert main([str(strobed(tmp_path / "run.txt", UNEQUAL, strobes))]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["word_error_counts"]) == pytest.approx(2.0, abs=0.1)
+
+
+def test_single_pair_fails_in_main(tmp_path, capsys):
+    path = synthetic(tmp_path / "run.txt", PHASES[:2], TRUE_DUTY, pair_ends(PHASES[:2])[0] + 10e-6)
+    assert main([str(path)]) == 1
+    captured = capsys.readouterr()
+    assert "at least two are needed" in captured.err
+    assert captured.out == ""

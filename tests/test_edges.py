@@ -110,3 +110,26 @@ def test_unknown_column_fails(tmp_path):
 def test_bad_direction_fails():
     with pytest.raises(EdgeError):
         crossings([0, 1], [0, 1], 0.5, "up")
+
+
+@pytest.mark.parametrize("garbled", ["nan", "NaN", "-nan", "inf", "-inf", "Infinity"])
+def test_value_that_is_not_finite_fails(tmp_path, garbled):
+    path = tmp_path / "run.txt"
+    path.write_text(f"time v(cmp)\n0 0\n1e-6 {garbled}\n2e-6 1.2\n")
+    with pytest.raises(EdgeError, match="run.txt:3: value is not finite"):
+        read_table(path)
+
+
+def test_time_that_is_not_finite_fails(tmp_path):
+    path = tmp_path / "run.txt"
+    path.write_text("time v(cmp)\n0 0\n1e-6 1.2\ninf 1.2\n")
+    with pytest.raises(EdgeError, match="not finite"):
+        read_table(path)
+
+
+@pytest.mark.parametrize("names", ["time v(cmp) v(cmp)", "time v(cmp) V(CMP)", "time time v(cmp)"])
+def test_repeated_column_fails(tmp_path, names):
+    path = tmp_path / "run.txt"
+    path.write_text(f"{names}\n0 0 0\n1e-6 1.2 0\n2e-6 1.2 1.2\n")
+    with pytest.raises(EdgeError, match="repeated vector names"):
+        read_table(path)

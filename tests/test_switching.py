@@ -4,8 +4,8 @@
 
 import pytest
 
-from tayra.conversion import conversions, main
-from tayra.edges import EdgeError, read_table
+from tayra.conversion import Conversion, conversions, main
+from tayra.edges import EdgeError, Table, read_table
 from tayra.switching import (break_windows, events, figures, kick_v, stray_v, vbe2_dip_v,
                              vbe2_settle_v)
 
@@ -172,3 +172,105 @@ def test_main_without_words_fails_before_printing(tmp_path, capsys):
     path = write(tmp_path / "run.txt")
     assert main([str(path), "--switching"]) == 1
     assert "is_stray_mv" not in capsys.readouterr().out
+
+
+# worst picks on short hand-made tables, in either order
+
+TICK = 0.1e-6
+
+
+def hand_table(points, step=TICK, **columns):
+    """A table of points samples a step apart, each column a function of time."""
+    time = [index * step for index in range(points)]
+    names = ("time",) + tuple(columns)
+    values = {"time": time}
+    values.update({name: [function(t) for t in time] for name, function in columns.items()})
+    return Table(names, values)
+
+
+def steps(levels, default=0.0):
+    """A function of time from (start, end, value) intervals."""
+    def level(t):
+        for start, end, value in levels:
+            if start - 1e-12 <= t < end - 1e-12:
+                return value
+        return default
+    return level
+
+
+@pytest.mark.parametrize("offsets, expected", [
+    (((-0.15, 0.02, 0.05), (0.02, 0.08, 0.01)), 0.15),     # first break, first point, below
+    (((0.02, 0.03, 0.01), (0.02, 0.05, 0.12)), 0.12),      # last break, last point
+    (((0.01, 0.09, 0.02), (0.03, -0.11, 0.02)), 0.11),     # last break, middle point, below
+])
+def test_stray_is_the_largest_distance_of_any_break(offsets, expected):
+    windows = [(0.95e-6, 1.25e-6), (2.95e-6, 3.25e-6)]
+    levels = [(start + (number + 0.5) * TICK, start + (number + 1.5) * TICK, offset)
+              for (start, _), window_offsets in zip(windows, offsets)
+              for number, offset in enumerate(window_offsets)]
+    levels.append((2e-6, 2.5e-6, 0.5))                     # outside every break
+    table = hand_table(50, vbe1=lambda t: 0.6,
+                       **{"is": lambda t, level=steps(levels): 0.6 + level(t)})
+    assert stray_v(table, "is", "vbe1", windows) == pytest.approx(expected, abs=1e-12)
+
+
+CONVERSIONS = [Conversion(1e-6, 3e-6, 8.5e-6, 10e-6), Conversion(11e-6, 13e-6, 18.5e-6, 20e-6)]
+
+
+@pytest.mark.parametrize("dips", [(0.012, 0.004), (0.004, 0.012)])
+def test_vbe2_dip_is_the_deepest_of_either_conversion(dips):
+    # each dip is followed by a rise, which must not count
+    levels = []
+    for conversion, dip in zip(CONVERSIONS, dips):
+        levels.append((conversion.end_c1, conversion.end_c1 + 0.5e-6, -dip))
+        levels.append((conversion.end_c1 + 1e-6, conversion.end_c1 + 2e-6, 0.02))
+    table = hand_table(210, vbe2=lambda t, level=steps(levels): 0.56 + level(t))
+    assert vbe2_dip_v(table, CONVERSIONS, "vbe2") == pytest.approx(0.012, abs=1e-12)
+
+
+@pytest.mark.parametrize("slopes", [(5.0, -2.0), (-2.0, 5.0), (-5.0, 2.0), (2.0, -5.0)])
+def test_vbe2_settle_is_the_largest_change_of_either_conversion(slopes):
+    def vbe2(t):
+        for conversion, slope in zip(CONVERSIONS, slopes):
+            if conversion.end_c1 <= t <= conversion.start_c2:
+                return 0.56 + slope * (t - conversion.end_c1)
+        return 0.56
+
+    reaches = steps([(8e-6, 10e-6, HIGH), (18e-6, 20e-6, HIGH)])
+    table = hand_table(210, vbe2=vbe2, st2=reaches)
+    assert vbe2_settle_v(table, CONVERSIONS, "vbe2") == pytest.approx(10e-6, rel=1e-6)
+
+
+def kick_table(levels):
+    return hand_table(6000, 10e-9, pb=steps(levels, 2.0))
+
+
+def test_kick_ends_with_its_window():
+    # a move 25 us after the only edge lies outside its 20 us window
+    table = kick_table([(5.01e-6, 30e-6, 2.001), (30e-6, 60e-6, 2.005)])
+    assert kick_v(table, "pb", [5e-6]) == pytest.approx(0.001, abs=1e-12)
+
+
+def test_kick_ends_short_of_the_next_edge():
+    # each edge moves PB by 2 mV from where the edge before left it, and the
+    # move starts 10 ns ahead of the edge's mid-level crossing
+    table = kick_table([(4.99e-6, 9.99e-6, 2.002), (9.99e-6, 60e-6, 2.004)])
+    assert kick_v(table, "pb", [5e-6, 10e-6]) == pytest.approx(0.002, abs=1e-12)
+
+
+@pytest.mark.parametrize("kicks", [(0.003, -0.001), (-0.001, 0.003), (-0.003, 0.001)])
+def test_kick_is_the_largest_of_either_edge(kicks):
+    table = kick_table([(5.01e-6, 8e-6, 2.0 + kicks[0]), (30.01e-6, 33e-6, 2.0 + kicks[1])])
+    assert kick_v(table, "pb", [5e-6, 30e-6]) == pytest.approx(0.003, abs=1e-12)
+
+
+# units
+
+def test_figures_in_their_units(table):
+    found = conversions(table, "s1", "s2", "cmp")
+    assert figures(table, found) == pytest.approx({
+        "is_stray_mv":    1e3 * STRAY_LEAVE,
+        "vbe2_dip_mv":    1e3 * DIP,
+        "bias_kick_mv":   3.0,
+        "vbe2_settle_uv": 1e6 * SETTLE_SLOPE * 2e-6,
+    }, rel=0.01)
