@@ -102,17 +102,24 @@ def run(folder: Path, kit: Path) -> dict[str, float]:
     command = ["python3", str(ROOT / "benches" / "deck.py"), "benches/conversion.sp",
                "--post", "python3 python/measure.py conversion conversion.txt --switching"]
     output = folder / "run.log"
+    # one line rewritten in a terminal, a line every 30 s in a log
+    terminal = sys.stdout.isatty()
     started = time.monotonic()
+    printed = 0.0
     with open(output, "w") as log:
         process = subprocess.Popen(command, cwd=ROOT, env=environment, stdout=log,
                                    stderr=subprocess.STDOUT)
         while process.poll() is None:
             time.sleep(5)
+            elapsed = time.monotonic() - started
             reached = simulated_us(folder / "conversion.log")
-            if reached is not None:
-                print(f"\rsimulated {reached:5.0f} of {STOP_US} us, {time.monotonic() - started:4.0f} s",
-                      end="", flush=True)
-    print()
+            if reached is None or (not terminal and elapsed - printed < 30):
+                continue
+            printed = elapsed
+            line = f"simulated {reached:3.0f} of {STOP_US} us after {elapsed:3.0f} s"
+            print(f"\r{line}" if terminal else line, end="" if terminal else "\n", flush=True)
+    if terminal:
+        print()
     text = output.read_text(errors="replace")
     if process.returncode != 0:
         raise RunError(f"the run failed (exit {process.returncode}); see {output}\n"
