@@ -218,6 +218,42 @@ its extraction. None comes from a model.
    18 stopped at every cap, so the spread row has no figure and stays open
    with its best one, σ 0.433 °C over the 17 seeds that ran.
 
+1.17 Seeds 13 and 18 stop wherever their steps go
+   On the extracted core of commit 64a5c20 seeds 13 and 18 of the mismatch
+   bench stopped at every step cap from 100 to 70 ns. Each of the runs below
+   is the mismatch deck run by hand at tt with the sample's header and its
+   ``.option seed`` changed, one thread a run, on the same extracted core.
+
+   - A rail ramp 0.1 µs longer (10.1 µs), 100 ns steps: seed 13 stopped at
+     503.94 µs, seed 18 at 432.94 µs.
+   - ``.option itl4=100`` on three stopping runs: each stopped at its old
+     point (366.67, 432.94 and 503.94 µs), so more Newton iterations on
+     the failing point do not help.
+   - Every stop lies 0.1 to 0.3 µs after a control edge: the end of Φ1
+     (KA rises and S3 breaks), the return to V_BE2 after a C1 trip, the
+     end of Φ3, the return after a C2 trip. A run of seed 13 that saved
+     every node up to its stop at 366.69 µs shows nothing fast there: the
+     dump drive had risen 0.1 µs before, and the release nodes of the KA
+     and ST0 level shifters fell at about 2 mV/ns.
+   - ``.option rshunt=1e12`` (1 pS from every node to ground): seed 13 ran
+     through (duty 0.456284, 1,528 s) and seed 18 stopped at 2,632.44 µs,
+     the return after a C2 trip. With ``rshunt`` at 1e13, 1e14 and 1e15 the
+     quick repros below stopped at exactly the same times as without it.
+     The 1 pS moved the reading of seed 1, which runs either way, by
+     0.12 °C (duty 0.457117 without, 0.457298 with), so the circuit
+     depends on a node that carries picoamperes and the option is not kept.
+   - Quick repros, ``set xtrtol=7`` with 250 ns steps, stop seed 18 at
+     87.19 µs and seed 13 at 216.19 µs. Shunts of 1 pS on every port and
+     net of one block at a time moved the seed 18 stop to 22.2 µs (bias),
+     208.8 µs (bias, array and bank together) or left it (switches, level
+     shifters, comparator, array, bank), so no one block holds the cause.
+
+   Cause: not found. The stops follow the exact steps, and two seeds stop
+   so often that no cheap move of the steps carries their 3.2 ms cycle
+   through. The retries of 1.16 stay, ``spread_untrimmed`` stays listed
+   in ``signoff/pending`` with the best figure of the latest CI run, and
+   these runs are its recorded attempts.
+
 2. Blocks
 =========
 
@@ -420,6 +456,18 @@ its extraction. None comes from a model.
    took 1.4 to 2 times their CPU time alone under CI's load of up to 14
    processes on 8 cores. The wall time stays under the 100 minutes that a
    landing may take, and ``cpu_budget`` stays open with these figures.
+
+3.3 Relaxed truncation error in the DEM cycles
+   ``set xtrtol=7`` with steps of at most 250 ns halves the cost of the
+   conversion deck at tt, 27 °C (112 s of CPU for 5,299 accepted points
+   against 206 s for 12,614, with the pair duty 1.5·10⁻⁵ apart, runs made
+   side by side on the landed core). In the mismatch bench's DEM cycles on
+   the extracted core of commit 64a5c20 it stopped seed 18 at 87.19 µs and
+   seed 13 at 216.19 µs, where the landed options run 400 to 500 µs before
+   their first stop (design failures, 1.17). With ``rshunt=1e12`` it carried
+   seed 13 through in 587 s of CPU against 1,528 s with the landed options
+   (duty 0.456279 against 0.456284), but ``rshunt`` is not kept (1.17).
+   Not kept: a DEM cycle is 3.2 ms of these stops.
 
 4. Layout
 =========
