@@ -460,8 +460,9 @@ its extraction. None comes from a model.
 3.3 Relaxed truncation error in the DEM cycles
    ``set xtrtol=7`` with steps of at most 250 ns halves the cost of the
    conversion deck at tt, 27 °C (112 s of CPU for 5,299 accepted points
-   against 206 s for 12,614, with the pair duty 1.5·10⁻⁵ apart, runs made
-   side by side on the landed core). In the mismatch bench's DEM cycles on
+   against 206 s for 12,614, with the pair duty 1.5·10⁻⁵ apart, two runs
+   side by side on the landed core, as recorded in the project's known facts
+   about the tools, section 2). In the mismatch bench's DEM cycles on
    the extracted core of commit 64a5c20 it stopped seed 18 at 87.19 µs and
    seed 13 at 216.19 µs, where the landed options run 400 to 500 µs before
    their first stop (design failures, 1.17). With ``rshunt=1e12`` it carried
