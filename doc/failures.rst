@@ -248,11 +248,17 @@ its extraction. None comes from a model.
      208.8 µs (bias, array and bank together) or left it (switches, level
      shifters, comparator, array, bank), so no one block holds the cause.
 
+   - Seed 1, which runs either way, gave the same duty with the 10 µs and
+     the 10.1 µs ramp (0.457117 in both, 1,646 and 1,353 s of CPU).
+
    Cause: not found. The stops follow the exact steps, and two seeds stop
    so often that no cheap move of the steps carries their 3.2 ms cycle
-   through. The retries of 1.16 stay, ``spread_untrimmed`` stays listed
-   in ``signoff/pending`` with the best figure of the latest CI run, and
-   these runs are its recorded attempts.
+   through. Fix, for the runs that stop now and then: a stopped run is
+   repeated first with the rail ramp 0.1 and 0.2 µs longer, which moves
+   every step at the cost of the first run, and then with 90 ns steps,
+   every stopped log kept (``python/tayra/solver.py``). ``spread_untrimmed``
+   stays listed in ``signoff/pending`` with the best figure of the latest
+   CI run, and these runs are its recorded attempts.
 
 2. Blocks
 =========
