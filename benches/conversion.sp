@@ -30,6 +30,7 @@ CLOGIC   VDDL     0        100p
   save v(xsensor.is) v(xsensor.vbe1) v(xsensor.vbe2) v(xsensor.pb) v(xsensor.pc) v(vdda)
   save v(xsensor.st0_h) v(xsensor.st1_h) v(xsensor.st2_h) v(xsensor.ka_h)
   save v(xsensor.mux_h) v(xsensor.chop_h)
+  save v(xsensor.vc1) v(xsensor.vc2)
 
   * Steps of at most 100 ns carry Newton through the comparator trips
   tran 100n $&tstop 0 100n uic
@@ -51,10 +52,12 @@ CLOGIC   VDDL     0        100p
   let ka    = v(xsensor.ka_h)
   let mux   = v(xsensor.mux_h)
   let chop  = v(xsensor.chop_h)
+  let vc1   = v(xsensor.vc1)
+  let vc2   = v(xsensor.vc2)
   let supply = v(vdda)
   set wr_singlescale
   set wr_vecnames
   option numdgt=12
-  wrdata conversion.txt s1 s2 cmp valid word is vbe1 vbe2 pb pc supply st0 st1 st2 ka mux chop
+  wrdata conversion.txt s1 s2 cmp valid word is vbe1 vbe2 pb pc supply st0 st1 st2 ka mux chop vc1 vc2
 .endc
 .end

@@ -17,7 +17,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from tayra import switching
+from tayra import ramps, switching
 from tayra.edges import (EdgeError, Table, crossings, first_after, midpoint, read_table,
                          value_at, worst)
 from tayra.scale import untrimmed_c
@@ -70,15 +70,21 @@ class Word:
 
 
 
-def conversions(table: Table, s1: str, s2: str, cmp: str) -> list[Conversion]:
+def conversions(table: Table, s1: str, s2: str, cmp: str,
+                c2_edge: tuple[str, str] | None = None) -> list[Conversion]:
     """Every complete conversion, in order.
 
     s1 and s2 are the switch drives (high closes), cmp the comparator output.
+    The C1 count starts where S1 opens. The C2 count starts where S2 opens,
+    or at c2_edge, a (column, "rise" or "fall") pair, when the logic counts
+    from another edge (S3's V_C2 drive rising, for one).
     """
     time = table.time
-    s1_values, s2_values, cmp_values = table.column(s1), table.column(s2), table.column(cmp)
+    s1_values, cmp_values = table.column(s1), table.column(cmp)
+    c2_column, c2_direction = c2_edge if c2_edge is not None else (s2, "fall")
+    c2_values = table.column(c2_column)
     opens_c1 = crossings(time, s1_values, midpoint(s1_values), "fall")
-    opens_c2 = crossings(time, s2_values, midpoint(s2_values), "fall")
+    opens_c2 = crossings(time, c2_values, midpoint(c2_values), c2_direction)
     trips = crossings(time, cmp_values, midpoint(cmp_values), "rise")
 
     found = []
@@ -132,6 +138,19 @@ def word_errors(found_pairs: list[Pair], found_words: list[Word],
     return errors
 
 
+def parse_edge(text: str) -> tuple[str, str]:
+    """A COLUMN:DIRECTION edge name, direction rise or fall."""
+    column, _, direction = text.partition(":")
+    if not column or direction not in ("rise", "fall"):
+        raise EdgeError(f"edge '{text}' is not COLUMN:rise or COLUMN:fall")
+    return column, direction
+
+
+def found_pairs_conversions(found_pairs: list[Pair]) -> list[Conversion]:
+    """The conversions of the pairs, in order."""
+    return [conversion for pair in found_pairs for conversion in (pair.first, pair.second)]
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(description="Pair duties and word error of a conversion run.")
     parser.add_argument("table", type=Path, help="wrdata table of the run")
@@ -143,12 +162,19 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--switching", action="store_true",
                         help="also the switching figures, from columns is, vbe1, vbe2, pb, pc, "
                              "st0, st1, st2, ka, mux and chop")
+    parser.add_argument("--ramps", action="store_true",
+                        help="also the start of each ramp against its counted edge, from columns "
+                             "vc1, vc2 and vbe2")
+    parser.add_argument("--c2-edge", default=None, metavar="COLUMN:DIRECTION",
+                        help="the edge that the C2 count starts at, for example st2:rise "
+                             "(default: S2 opening, the fall of --s2)")
     parser.add_argument("--clock-hz", type=float, default=CLOCK_HZ)
     arguments = parser.parse_args(argv)
 
     try:
+        c2_edge = parse_edge(arguments.c2_edge) if arguments.c2_edge else None
         table = read_table(arguments.table)
-        found = conversions(table, arguments.s1, arguments.s2, arguments.cmp)
+        found = conversions(table, arguments.s1, arguments.s2, arguments.cmp, c2_edge)
         found_pairs = pairs(found)
         if len(found_pairs) < 2:
             raise EdgeError(f"{len(found_pairs)} complete pairs, at least two are needed")
@@ -156,6 +182,8 @@ def main(argv: list[str] | None = None) -> int:
         errors = word_errors(found_pairs, found_words, arguments.clock_hz)
         if arguments.switching:
             figures = switching.figures(table, found, arguments.s1, arguments.s2, arguments.cmp)
+        if arguments.ramps:
+            ramp_figures = ramps.figures(table, found_pairs_conversions(found_pairs))
     except EdgeError as error:
         print(f"conversion: {error}", file=sys.stderr)
         return 1
@@ -170,6 +198,9 @@ def main(argv: list[str] | None = None) -> int:
     if arguments.switching:
         for name, value in figures.items():
             print(f"{name} = {value:.4f}")
+    if arguments.ramps:
+        for name, value in ramp_figures.items():
+            print(f"{name} = {value:.2f}")
     print(f"duty = {found_pairs[-1].duty:.6f}")
     print(f"reading_c = {untrimmed_c(found_pairs[-1].duty):.3f}")
     print(f"word_error_counts = {abs(worst(errors)):.4f}")
