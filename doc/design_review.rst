@@ -555,3 +555,157 @@ edge is 0.23 to 0.37 mV at every corner, sf and fs included, against 8 to
 12 mV before the change, a repeated run's duty differs from a first run's by
 at most 0.008 °C, and a run that stops at every step cap still fails its
 bench.
+
+10. Review of the drawn core
+============================
+
+The landed design with its three drawn cells was read and run as a designer
+reads it: the leaves, the top level and the layout scripts, one conversion at
+slow, −20 °C and at fast, 85 °C with the inner nodes saved, eleven trim
+points that no bench runs, the start-up with 1 and 100 µs ramps, one DEM
+cycle at a seed outside the twenty, the README tried as a new user would, and
+38 single mutations of the measurement code. The findings E1 to E10 and
+their fixes are below. Every figure of the fixes names its run and comes
+from the extracted core unless it says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 40 45
+
+   * - ID
+     - Severity
+     - Failing case and fix
+     - Test or run that covers it
+@@E1@@
+@@E2@@
+   * - E3
+     - serious
+     - The ramps start before their counted edges. The conversion bench
+       now measures each ramp's start as the intercept of a straight line
+       fitted to its middle, against the edge its count starts from: C1
+       starts 28 to 106 ns early and C2 103 to 151 ns early on the landed
+       core. Three recorded attempts (design failures, 2.16) met both rows
+       in the whole sensor but each broke the V_BE2 fall of the drawn
+       switches' own row, so none is kept. Open, with the rows listed.
+     - Own rows ``ramp_start_c1`` and ``ramp_start_c2`` (12 ns) at every
+       corner, in ``signoff/pending``.
+   * - E4
+     - serious, deferred
+     - The ratio of MQ1 to MI, two single 2/30 µm sources, is neither
+       chopped nor swapped, about 0.4 °C of untrimmed σ. Not fixed: the
+       specification's σ of 1 °C is met without it, so the swap of the two
+       sources between the conversions of a pair is planned after the model
+       and the logic.
+     - ``spread_untrimmed`` over twenty seeds, before and after the swap.
+   * - E5
+     - serious
+     - 18 of 38 single mutations of ``python/tayra`` survived the tests.
+       Fix: a test for every worst pick with unequal values in both orders,
+       every unit scaling with a known answer, the pair that each word is
+       checked against, and each garbled input (NaN, inf, repeated columns,
+       repeated trim points, a supply given twice, a single pair). A
+       repeated results point and a supply given twice are now rejected by
+       the code. The swapped-columns test asserts what it finds. Every
+       mutation of the list was applied by hand to a copy and fails at
+       least one test.
+     - ``make test`` (pytest, 142 tests).
+   * - E6
+     - serious
+     - ``make conversion`` failed on every run, was silent for minutes and
+       read 28.3 °C at 27 °C. ``make check`` needed pytest, and the README
+       never named ``PDK_ROOT``. Fix: ``make conversion`` runs
+       ``scripts/conversion.py``, which simulates the conversion deck at tt
+       on the extracted cells outside the sign-off, prints its progress and
+       ends with a table of the pair duty, the word, the word's distance
+       from the edge times and the untrimmed reading with its nominal line,
+       now the extracted core's duty. ``make test`` and ``make check``
+       install pytest when it is missing. The README's section 4 names
+       ``PDK_ROOT``, ``HOME`` and every set-up step.
+     - The two commands in a fresh clone with an empty HOME, before each
+       landing.
+   * - E7
+     - minor
+     - README figures without their run, a CPU section that named no commit
+       and said that every run simulates the schematic, and pending reasons
+       older than the latest run. Fix: every figure of the README names
+       its run and its core, the CPU table gives commits, and the pending
+       reasons state the latest CI run's figures.
+     - Read at the next review.
+   * - E8
+     - serious
+     - ``spread_untrimmed`` had no figure because seeds 13 and 18 stopped
+       in the solver at every step cap. Runs by hand on the extracted core
+       moved the steps (a longer rail ramp, more Newton iterations, 1 pS
+       shunts on every node or on the nodes of one block at a time, a
+       relaxed truncation error): seed 13 ran through only with the 1 pS
+       shunt, which also moved the reading of a seed that runs either way
+       by 0.12 °C and so is not kept, and seed 18 stopped in every run
+       (design failures, 1.17). Cause not found. Fix for the runs that stop
+       now and then: a stopped run is repeated first with the rail ramp
+       0.1 and 0.2 µs longer, which gave seed 1 the same duty to six
+       digits, then with 90 ns steps. The row stays in ``signoff/pending``
+       with its best figure after these recorded attempts.
+     - ``spread_untrimmed`` in every CI run; ``tests/test_solver.py``.
+   * - E9
+     - minor
+     - One pair costs about 51 s of CPU against 20 s, and CI took 4,583 s.
+       Fix: none to the budget, which stands as ``cpu_budget``. The relaxed
+       truncation error of the project's known facts halves the cost of a
+       pair but stops DEM cycles at once (design failures, 3.3), so it is
+       not kept. No landing takes more than 100 minutes.
+     - ``.ci/run``'s wall and CPU lines; the README's CPU table.
+   * - E10
+     - minor
+     - One level shifter draws 14.6 nA from VDDA with IN high at fast,
+       3.6 V, 85 °C, against its comment of 1 nA. Fix: the comment gives
+       1 nA at tt and 15 nA at fast, and the current bench runs at every
+       corner with an own row, ``supply_current_corners``, beside the
+       locked row at tt.
+     - ``current.iavg_ua`` at tt, slow and fast in every CI run.
+
+11. Review of revision 4
+========================
+
+One reviewer worked the rules of revision 4 through by hand against the
+landed schematics, with the bias currents of E3's figures. The findings G1
+to G4 and their fixes are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 40 45
+
+   * - ID
+     - Severity
+     - Failing case and fix
+     - Test or run that covers it
+   * - G1
+     - serious
+     - No width of S1 meets 12 ns at Φ1 to Φ2. The start is taken as the
+       intercept of a straight-line fit. A 3 µm S1 with a half-width dummy
+       driven in antiphase met the C1 row at tt, slow and fast and at slow,
+       2.1 V (within 10 ns), but its fast discharge of C1 raised the V_BE2
+       fall of the whole sensor to 9.4 mV against 10 mV (design failures,
+       2.16). Not kept. The fallback, a minimum S1 whose start moves by less
+       than 20 ns over the supply range, is not built, and the model is not
+       built yet to carry the offset.
+     - ``ramp_start_c1`` in ``signoff/pending``.
+   * - G2
+     - serious
+     - Opening S2 before S3 moves leaves C2 to gather the charge of the hand
+       over. A one-edge hand-over with a make-before-break of a few ns
+       inside ``tayra_switches`` left C2 30 to 38 ns late, and a dummy on
+       V_C2 that took the charge met the row but failed the switches' own
+       V_BE2 row (11 to 54 mV against 10 mV) in two forms (design failures,
+       2.16). Not kept.
+     - ``ramp_start_c2`` in ``signoff/pending``; ``is_stray`` at every
+       corner.
+@@G3@@
+   * - G4
+     - serious
+     - The plan held both 45 minutes with 3.5 hours of CPU and a 100-minute
+       cap, while its own runs needed about 38,000 s of CPU. Fix: one limit,
+       100 minutes of CI on 8 cores for a landing. The pair's 20 s and the
+       45 minutes stay goals in ``cpu_budget``. A stopped run is repeated
+       first with a longer rail ramp, which costs no more than the first
+       run (design failures, 1.17).
+     - ``.ci/run``'s wall and CPU lines; the README's CPU table.

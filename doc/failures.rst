@@ -421,6 +421,52 @@ its extraction. None comes from a model.
    tt by ``make blocks`` and at the crossings, where it passes, and the
    whole sensor at the slow corner starts from a rail ramp with uic. Open.
 
+2.16 Ramps that start before their counted edges
+   The conversion bench measures where each ramp starts, as the intercept
+   of a straight line fitted to 20 to 80% of the ramp with its level before
+   the ramp, against the edge that its count starts from
+   (``python/tayra/ramps.py``). On the landed core both start early, C1 by
+   28 to 106 ns and C2 by 103 to 151 ns over tt, slow and fast at −20,
+   27 and 85 °C (``signoff sim signoff/tayra.toml conversion`` at each
+   corner, on commit 64a5c20 with the measurement of this section), against
+   the 12 ns of the rows ``ramp_start_c1`` and ``ramp_start_c2``. Three
+   attempts were made on a branch of the design, each with the whole sensor
+   at tt, slow and fast:
+
+   - Attempt 1: S2 opens one clock before S3 moves from V_BE2 to V_C2 on
+     one edge, with the V_BE2 branch turned off a few ns late by an
+     inverter pair whose PMOS is 0.3/8 µm, the count cleared on that edge;
+     S1 widened to 3 µm with a half-width dummy on V_C1 driven in
+     antiphase. C1 started within 0.6 to 9.3 ns, but C2 29.7 to 38.3 ns
+     late: the V_BE2 branch's channel charge and its gate's coupling to IS
+     (0.33 fF extracted) land on C2 through the V_C2 branch, about 2.5 fC
+     at slow and 4.2 to 4.6 fC at fast, and the 8 µm PMOS stretched the
+     overlap to 14 to 28 ns.
+   - Attempt 2: the inverter PMOS at 2 µm (3 to 8 ns of overlap) and a
+     0.5 µm NMOS dummy on V_C2 switched on at the hand-over; S1 closes one
+     clock after the multiplexer moves. Every whole-sensor row was met (C1
+     within 0.4 to 8.9 ns, C2 within 1.8 to 7.2 ns), but the V_BE2 fall of
+     the whole sensor rose from 5.1 to 6.3 mV to 6.8 to 9.9 mV, because C1
+     now discharges in a few ns instead of about 90 ns, and the switches'
+     own row ``vbe2_dip`` failed at 23.6 to 53.6 mV: the dummy returned its
+     charge at every return to V_BE2 with S2 closed.
+   - Attempt 3: the C2 dummy driven by a latch, set by ST[2] and reset by
+     ST[1], so that its charge is returned at the start of Φ2. The whole
+     sensor met every row again (C1 within 0.4 to 10.0 ns, C2 within 0.3
+     to 8.8 ns, V_BE2 fall up to 8.9 mV, and 9.4 mV at slow, 2.1 V), and
+     the drawn switches passed DRC and LVS, but their own ``vbe2_dip`` row
+     failed at 15.8, 11.0 and 20.4 mV at tt, slow and fast (``signoff run
+     signoff/tayra_switches.toml``): at the multiplexer move that ends Φ4,
+     V_BE2, V_C2, IS and VIN fall about 20 mV within 1 ns while the
+     delayed V_BE2 drive falls, for a cause not found.
+
+   None is kept, because each breaks a row that the landed switches meet.
+   The two ramp-start rows stay in ``signoff/pending`` with the landed
+   figures, and the attempt 3 figures as the best that the rows reached.
+   A minimum S1 that closes first and a wide S1 that closes about 200 ns
+   later took the V_BE2 fall of a block testbench from 9.6 to 4.4 mV with an
+   ideal delay, and is the next attempt, with a control line of its own.
+
 3. CPU time
 ===========
 
