@@ -30,6 +30,10 @@ CLOGIC   VDDL     0        100p
   save v(xsensor.is) v(xsensor.vbe1) v(xsensor.vbe2) v(xsensor.pb) v(xsensor.pc) v(vdda)
   save v(xsensor.st0_h) v(xsensor.st1_h) v(xsensor.st2_h) v(xsensor.ka_h)
   save v(xsensor.mux_h) v(xsensor.chop_h)
+  * drains of the unit sources MQ1, MI, MK, MD (the array's labels A1, A2,
+  * A4, A5, in its extraction and its schematic) and MP1, MP2 of the bias
+  save v(xsensor.xbjt.a1) v(xsensor.xbjt.a2) v(xsensor.xbjt.a4) v(xsensor.xbjt.a5)
+  save v(xsensor.xbias.na1) v(xsensor.xbias.na2)
 
   * Steps of at most 100 ns carry Newton through the comparator trips
   tran 100n $&tstop 0 100n uic
@@ -52,9 +56,15 @@ CLOGIC   VDDL     0        100p
   let mux   = v(xsensor.mux_h)
   let chop  = v(xsensor.chop_h)
   let supply = v(vdda)
+  let sd_q1 = v(vdda) - v(xsensor.xbjt.a1)
+  let sd_i  = v(vdda) - v(xsensor.xbjt.a2)
+  let sd_k  = v(vdda) - v(xsensor.xbjt.a4)
+  let sd_d  = v(vdda) - v(xsensor.xbjt.a5)
+  let sd_p1 = v(vdda) - v(xsensor.xbias.na1)
+  let sd_p2 = v(vdda) - v(xsensor.xbias.na2)
   set wr_singlescale
   set wr_vecnames
   option numdgt=12
-  wrdata conversion.txt s1 s2 cmp valid word is vbe1 vbe2 pb pc supply st0 st1 st2 ka mux chop
+  wrdata conversion.txt s1 s2 cmp valid word is vbe1 vbe2 pb pc supply st0 st1 st2 ka mux chop sd_q1 sd_i sd_k sd_d sd_p1 sd_p2
 .endc
 .end

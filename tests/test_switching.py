@@ -6,8 +6,8 @@ import pytest
 
 from tayra.conversion import conversions, main
 from tayra.edges import EdgeError, read_table
-from tayra.switching import (break_windows, events, figures, kick_v, stray_v, vbe2_dip_v,
-                             vbe2_settle_v)
+from tayra.switching import (SOURCE_DRAIN_COLUMNS, break_windows, events, figures, kick_v,
+                             source_drain_min_v, stray_v, vbe2_dip_v, vbe2_settle_v)
 
 STEP = 10e-9
 HIGH = 3.0
@@ -31,9 +31,13 @@ def inside(t, start, end):
 
 DROOP = 0.002           # V, a supply droop that PB and PC follow, which must not count
 INJECTION = 0.001       # V on V_BE2 as S3 reaches for V_C2, which must not count
+SOURCE_DRAIN = 0.45     # V across every unit source away from the C1 trips
+STARTUP_SOURCE_DRAIN = 0.02  # V before the first conversion, which must not count
+SOURCE_DRAIN_DIP = {"sd_i": 0.25}  # V at the end of the first C1 ramp
 
 
-def write(path, pb_kick=0.002, pc_kick=0.003):
+def write(path, pb_kick=0.002, pc_kick=0.003, source_drain_dip=None):
+    dip = SOURCE_DRAIN_DIP if source_drain_dip is None else source_drain_dip
     rows = []
     index = 0
     while index * STEP <= END:
@@ -46,6 +50,11 @@ def write(path, pb_kick=0.002, pc_kick=0.003):
         vbe2 = 0.56
         supply = 3.0
         pb, pc = 2.0, 1.9
+        source_drain = {name: SOURCE_DRAIN for name in SOURCE_DRAIN_COLUMNS}
+        if t < 10e-6:
+            source_drain = {name: STARTUP_SOURCE_DRAIN for name in SOURCE_DRAIN_COLUMNS}
+        if inside(t, TIMES[0][1] - 1e-6, TIMES[0][1]):
+            source_drain.update(dip)
         if inside(t, 40e-6, 45e-6):
             supply -= DROOP
             pb -= DROOP
@@ -92,9 +101,10 @@ def write(path, pb_kick=0.002, pc_kick=0.003):
         vbe1 = 0.6
         rows.append(" ".join(f"{value:.12e}" for value in
                              (t, s1, s2, cmp, st0, st1, st2, ka, mux, chop,
-                              vbe1 + is_offset, vbe1, vbe2, pb, pc, supply)))
-    path.write_text("time s1 s2 cmp st0 st1 st2 ka mux chop is vbe1 vbe2 pb pc supply\n"
-                    + "\n".join(rows) + "\n")
+                              vbe1 + is_offset, vbe1, vbe2, pb, pc, supply,
+                              *(source_drain[name] for name in SOURCE_DRAIN_COLUMNS))))
+    path.write_text("time s1 s2 cmp st0 st1 st2 ka mux chop is vbe1 vbe2 pb pc supply "
+                    + " ".join(SOURCE_DRAIN_COLUMNS) + "\n" + "\n".join(rows) + "\n")
     return path
 
 
@@ -172,3 +182,43 @@ def test_main_without_words_fails_before_printing(tmp_path, capsys):
     path = write(tmp_path / "run.txt")
     assert main([str(path), "--switching"]) == 1
     assert "is_stray_mv" not in capsys.readouterr().out
+
+
+def test_source_drain_is_the_least_over_the_pair(table):
+    found = conversions(table, "s1", "s2", "cmp")
+    after = found[0].start_c1
+    assert source_drain_min_v(table, SOURCE_DRAIN_COLUMNS, after) == pytest.approx(0.25, abs=1e-9)
+    assert source_drain_min_v(table, ["sd_q1", "sd_p2"], after) == pytest.approx(0.45, abs=1e-9)
+    assert figures(table, found)["source_drain_min_v"] == pytest.approx(0.25, abs=1e-9)
+
+
+def test_source_drain_before_the_first_conversion_does_not_count(table):
+    assert source_drain_min_v(table, SOURCE_DRAIN_COLUMNS, 0.0) == pytest.approx(
+        STARTUP_SOURCE_DRAIN, abs=1e-9)
+
+
+def test_source_drain_picks_the_least_in_either_order(tmp_path):
+    for first, last in ((0.31, 0.36), (0.36, 0.31)):
+        path = write(tmp_path / f"run_{first}.txt", source_drain_dip={"sd_q1": first, "sd_p2": last})
+        table = read_table(path)
+        found = conversions(table, "s1", "s2", "cmp")
+        assert figures(table, found)["source_drain_min_v"] == pytest.approx(0.31, abs=1e-9)
+
+
+def test_source_drain_without_columns_fails(table):
+    with pytest.raises(EdgeError):
+        source_drain_min_v(table, [], 0.0)
+
+
+def test_source_drain_after_the_run_fails(table):
+    with pytest.raises(EdgeError):
+        source_drain_min_v(table, SOURCE_DRAIN_COLUMNS, 1.0)
+
+
+def test_missing_source_drain_column_fails(tmp_path):
+    path = write(tmp_path / "run.txt")
+    path.write_text(path.read_text().replace(" sd_p2", " sd_p3", 1))
+    table = read_table(path)
+    found = conversions(table, "s1", "s2", "cmp")
+    with pytest.raises(EdgeError, match="no column 'sd_p2'"):
+        figures(table, found)

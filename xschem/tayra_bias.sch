@@ -58,19 +58,21 @@ C {lab_pin.sym} 840 290 0 1 {name=l26 lab=VSS}
 T {rppd, +170 ppm/K,
 length sets 100 nA} 910 300 0 0 0.2 0.2 {}
 T {cascode bias PC} -80 410 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 520 0 0 {name=MN3 l=4u w=1.25u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 520 0 0 {name=MN3 l=4u w=5u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 490 0 1 {name=l27 lab=PC}
 C {lab_pin.sym} -20 520 0 0 {name=l28 lab=NG}
 C {lab_pin.sym} 20 550 0 1 {name=l29 lab=VSS}
 C {lab_pin.sym} 20 520 0 1 {name=l30 lab=VSS}
-T {quarter of MN1, 25 nA} 70 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 520 0 0 {name=MP3 l=60u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {two of MN1, 200 nA at tt,
+150 to 260 nA at slow and fast} 70 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 520 0 0 {name=MP3 l=30u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 490 0 1 {name=l31 lab=VDDA}
 C {lab_pin.sym} 400 520 0 0 {name=l32 lab=PC}
 C {lab_pin.sym} 440 550 0 1 {name=l33 lab=PC}
 C {lab_pin.sym} 440 520 0 1 {name=l34 lab=VDDA}
-T {weak diode, 0.2 V across
-each unit source} 490 560 0 0 0.2 0.2 {}
+T {diode of 30 um2 as 0.5/60 was: V_SG 1.29 V
+at slow, so 0.35 V across each unit source,
+and 6 times the gm of 0.5/60 at 25 nA} 490 560 0 0 0.2 0.2 {}
 T {power-down, EN low} -80 670 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 780 0 0 {name=MP4 l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 750 0 1 {name=l35 lab=VDDA}
@@ -125,13 +127,13 @@ C {lab_pin.sym} 20 1330 0 1 {name=l63 lab=NX}
 C {lab_pin.sym} 20 1300 0 1 {name=l64 lab=VSS}
 T {40 times MSC,
 pulls PB down} 70 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 1300 0 0 {name=MS2 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 1300 0 0 {name=MS2 l=1u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 1270 0 1 {name=l65 lab=PC}
 C {lab_pin.sym} 400 1300 0 0 {name=l66 lab=SU}
 C {lab_pin.sym} 440 1330 0 1 {name=l67 lab=NX}
 C {lab_pin.sym} 440 1300 0 1 {name=l68 lab=VSS}
-T {8 times MSC,
-pulls PC down} 490 1340 0 0 0.2 0.2 {}
+T {40 times MSC as MS1, pulls PC
+and its 1.5 pF down} 490 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 840 1300 0 0 {name=MS3 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 1270 0 1 {name=l69 lab=NX}
 C {lab_pin.sym} 820 1300 0 0 {name=l70 lab=EN}
@@ -150,11 +152,16 @@ C {lab_pin.sym} 1700 1330 0 1 {name=l77 lab=VSS}
 C {lab_pin.sym} 1700 1300 0 1 {name=l78 lab=VSS}
 T {no bleed current
 while EN low} 1750 1340 0 0 0.2 0.2 {}
-T {PB decoupling, sized on the startup bench} -80 1450 0 0 0 0.3 0.3 {}
+T {PB and PC decoupling, sized on the startup bench} -80 1450 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1560 0 0 {name=CDB model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1530 0 1 {name=l79 lab=PB}
 C {lab_pin.sym} 0 1590 0 1 {name=l80 lab=VDDA}
 T {1 pF from VDDA: slows PB at start-up so no
 cascode node dives, and holds PB to VDDA at the
-control edges. PC stays bare: on PC it stalled
-the start-up at fast, -20 C} 70 1600 0 0 0.2 0.2 {}
+control edges} 70 1600 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 840 1560 0 0 {name=CDC model=cap_cmim w=31.6e-6 l=31.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 840 1530 0 1 {name=l81 lab=PC}
+C {lab_pin.sym} 840 1590 0 1 {name=l82 lab=VDDA}
+T {1.5 pF from VDDA: takes the charge of a
+control edge, which MP3 returns within a few
+us, and PC follows VDDA} 910 1600 0 0 0.2 0.2 {}

@@ -63,15 +63,15 @@ CPC   PC    VSS   100f
     meas tran vpb_off find v(PB) at=299u
     meas tran vpc_off find v(PC) at=299u
 
-    * The cell's own current is two core branches, the PC leg of a quarter
-    * branch and the start-up bleed, so the rest estimates the bleed.
+    * The cell's own current is two core branches, the PC leg of two
+    * branches and the start-up bleed, so the rest estimates the bleed.
     let ibias_na = ibias*1e9
     let compliance_pct = (i03 - ibias)/ibias*100
     let supply_pct_per_v = (i36 - i22)/ibias/1.4*100
     let istartup_na = vsus/50k*1e9
     let su_v = vsu
     let icell_na = icell*1e9
-    let ibleed_na = (icell - 2.25*ibias)*1e9
+    let ibleed_na = (icell - 4*ibias)*1e9
     let isupply_na = -isup*1e9
     let ioff_na = -isup_off*1e9
     let icell_off_na = icell_off*1e9

@@ -142,7 +142,8 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--word", default="word")
     parser.add_argument("--switching", action="store_true",
                         help="also the switching figures, from columns is, vbe1, vbe2, pb, pc, "
-                             "st0, st1, st2, ka, mux and chop")
+                             "st0, st1, st2, ka, mux, chop and sd_q1, sd_i, sd_k, sd_d, sd_p1, "
+                             "sd_p2")
     parser.add_argument("--clock-hz", type=float, default=CLOCK_HZ)
     arguments = parser.parse_args(argv)
 

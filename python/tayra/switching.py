@@ -6,8 +6,9 @@
 
 IS must stay near V_BE1 while S3 breaks between targets, V_BE2 must not dip
 below the level it holds at the end of Phi2, PB and PC must stay put after
-every control edge and comparator trip, and V_BE2 must have settled by the
-end of Phi3. All four are read from the transient table of a conversion.
+every control edge and comparator trip, V_BE2 must have settled by the
+end of Phi3, and every unit source of the mirrors must keep its headroom. All
+five are read from the transient table of a conversion.
 """
 
 from __future__ import annotations
@@ -27,6 +28,10 @@ LEVEL_BEFORE_TRIP = 100e-9
 # Edges closer than this are one event.
 EVENT_MERGE = 20e-9
 KICK_WINDOW = 20e-6
+
+# VDDA less the drain of each PB-gated unit source: MQ1, MI, MK and MD of
+# tayra_bjt, MP1 and MP2 of tayra_bias.
+SOURCE_DRAIN_COLUMNS = ["sd_q1", "sd_i", "sd_k", "sd_d", "sd_p1", "sd_p2"]
 
 
 def break_windows(table: Table, steer_columns: list[str]) -> list[tuple[float, float]]:
@@ -163,9 +168,28 @@ def kick_v(table: Table, column: str, edges: list[float], reference: str | None 
     return worst
 
 
+def source_drain_min_v(table: Table, columns: list[str], after: float) -> float:
+    """Least source-to-drain voltage of the unit sources from after on.
+
+    Each column holds VDDA less the drain of one unit source, so the least
+    value over every column is the source nearest to the edge of saturation.
+    """
+    if not columns:
+        raise EdgeError("no source-to-drain columns given")
+    time = table.time
+    least = None
+    for name in columns:
+        inside = [value for when, value in zip(time, table.column(name)) if when >= after]
+        if not inside:
+            raise EdgeError(f"no table point of '{name}' from {after:.9g} s on")
+        lowest = min(inside)
+        least = lowest if least is None else min(least, lowest)
+    return least
+
+
 def figures(table: Table, found: list[Conversion], s1: str = "s1", s2: str = "s2",
             cmp: str = "cmp") -> dict[str, float]:
-    """The switching figures, in mV and uV, from the first conversion on."""
+    """The switching figures, in mV, uV and V, from the first conversion on."""
     after = found[0].start_c1
     windows = [window for window in break_windows(table, ["st0", "st1", "st2"])
                if window[0] >= after]
@@ -176,4 +200,5 @@ def figures(table: Table, found: list[Conversion], s1: str = "s1", s2: str = "s2
         "bias_kick_mv": 1e3 * max(kick_v(table, "pb", edges, "supply"),
                                   kick_v(table, "pc", edges, "supply")),
         "vbe2_settle_uv": 1e6 * vbe2_settle_v(table, found, "vbe2"),
+        "source_drain_min_v": source_drain_min_v(table, SOURCE_DRAIN_COLUMNS, after),
     }
