@@ -102,8 +102,8 @@ of open items, `signoff/pending`, and is not a sign-off.
 
 The build also uses ngspice 45 with XSPICE and d_cosim, xschem, Verilator (through ngspice's
 vlnggen), Icarus Verilog, Magic (which draws the cells from their scripts), KLayout (signoff's
-DRC, and the layout pictures through the Python of `$PYTHON_EXE`), Python 3 with pytest, GNU
-make and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
+DRC, and the layout pictures through the Python of `$PYTHON_EXE`), Python 3 with pip (the tests
+install pytest), GNU make and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
 
 ## 4. Use
 
