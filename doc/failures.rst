@@ -164,8 +164,9 @@ its extraction. None comes from a model.
    switch (2.5), and a 1 pF capacitor from PB to VDDA slows PB further. At
    fast, −20 °C, with 2 ns bridge edges, the conversion deck stopped at
    1.7 µs of the rail ramp with no decoupling and at 16.6 µs with 1 pF on
-   PB and 0.3 pF on PC, and ran through with 1 pF on PB alone, so PC has
-   no decoupling.
+   PB and 0.3 pF on PC, and ran through with 1 pF on PB alone, so PC had
+   no decoupling then. PC now has 1.5 pF together with a diode of six times
+   the gm and a start-up pull of 40 times the bleed (2.13 and 2.17).
 
 1.16 The named npn13G2 is not the cause of the stops
    Every stop names ``xq[8]``, but that name comes from the order of the
@@ -380,7 +381,12 @@ its extraction. None comes from a model.
    corner, schematic): PC then recovers from each edge with the slow time
    constant of 1 pF on its diode-connected PMOS, so it was not kept. The
    crossed corners give the same picture (2.83 mV at slow process, 85 °C,
-   3.6 V). Open in ``signoff/pending``.
+   3.6 V). Fix: MP3 at 1/30 µm fed by about 200 nA (two copies of MN1),
+   which gives PC about six times the gm at the V_SG that the unit sources'
+   headroom needs, together with 1.5 pF from PC to VDDA. PC then moves
+   0.32, 0.16 and 0.51 mV at tt, slow and fast, and the unit sources keep
+   0.43, 0.35 and 0.55 V (``signoff sim signoff/tayra.toml conversion`` at
+   each corner, extracted array). The start-up needed 2.17.
 
 2.14 Reading shift under supply ripple
    Under the ripple row's ±50 mV square at 40 kHz the reading shifted by
@@ -466,6 +472,20 @@ its extraction. None comes from a model.
    A minimum S1 that closes first and a wide S1 that closes about 200 ns
    later took the V_BE2 fall of a block testbench from 9.6 to 4.4 mV with an
    ideal delay, and is the next attempt, with a control line of its own.
+
+2.17 PC decoupling slowed the start-up
+   With PC held by 1.5 pF to VDDA and MP3 at 1/30 µm fed by about 200 nA
+   (the fix of 2.13), the start-up still pulled PC through MS2 at 8 times
+   the bleed, about 55 nA at slow, −20 °C. PC fell only 0.77 V in the 25 µs
+   after the ramp, and the core could not start until the cascodes turned
+   on, at about 37 µs, while MS1 pulled PB 2.1 V below VDDA, so the core
+   overshot to 178 nA and recovered with its own 7 µs time constant. The
+   ramp case settled in about 55 µs at slow, −20 °C (a copy of the startup
+   bench's first case with more nodes saved, schematic bias) and 40.5 µs at
+   tt, −20 °C (``signoff sim signoff/tayra.toml startup``). MS2 at 12/1 µm
+   gave about 40 µs on the same copy. Fix: MS2 at 20/1 µm, 40 times MSC like
+   MS1, so PC keeps pace with PB: 31.2 µs at slow, −20 °C on the startup
+   bench, and every corner and both temperature ends within 50 µs.
 
 3. CPU time
 ===========

@@ -12,9 +12,10 @@ from tayra.edges import EdgeError
 
 KELVIN = 273.15
 
-# Pair duty at 27 degC, 3.0 V, typical corner, schematic, without mismatch:
-# the nine units are then equal, so it is also the DEM cycle's duty.
-NOMINAL_DUTY_27C = 0.4546
+# Pair duty at 27 degC, 3.0 V, typical corner, extracted core, without
+# mismatch (0.456596 in the conversion bench): the nine units are then equal,
+# so it is also the DEM cycle's duty.
+NOMINAL_DUTY_27C = 0.4566
 
 
 def shift_c(duty: float, reference: float, temp_c: float) -> float:
