@@ -576,8 +576,29 @@ from the extracted core unless it says otherwise.
      - Severity
      - Failing case and fix
      - Test or run that covers it
-@@E1@@
-@@E2@@
+   * - E1
+     - serious
+     - PC moved 1.22 / 2.31 / 3.43 mV at slow / tt / fast after control
+       edges against the 1 mV of ``bias_kick``. Fix: MP3 at 1/30 µm fed by
+       about 200 nA (two copies of MN1), about six times the gm of the old
+       0.5/60 µm diode, with 1.5 pF from PC to VDDA, and MS2 of the start-up
+       widened to 40 times MSC so that PC starts as fast as PB (design
+       failures, 2.13 and 2.17). PC now moves 0.16 / 0.32 / 0.51 mV, and the
+       start-up settles within 31.2 µs (slow, −20 °C). The supply current
+       rises from 1.74 to 1.93 µA at tt. Figures from ``signoff sim`` of
+       the conversion, startup and current benches at each corner on commit
+       3fe92b9, extracted array.
+     - ``bias_kick`` and ``startup`` at every corner in every CI run. The
+       two crossed corners where it failed were not run again.
+   * - E2
+     - minor
+     - The unit sources had 0.211 V from source to drain at slow, −20 °C,
+       2.2 V. Fix: the new MP3 sets PC 1.29 V below VDDA there, so every unit
+       source keeps 0.35 V at slow, 0.43 V at tt and 0.55 V at fast. The
+       comparator's own PB-gated source (M9) is not among the six columns
+       and has the same headroom by construction.
+     - Own row ``source_drain`` (at least 0.3 V, the least of MQ1, MI, MK,
+       MD, MP1 and MP2 over the measured pair) at every corner.
    * - E3
      - serious
      - The ramps start before their counted edges. The conversion bench
@@ -699,7 +720,12 @@ to G4 and their fixes are below.
        2.16). Not kept.
      - ``ramp_start_c2`` in ``signoff/pending``; ``is_stray`` at every
        corner.
-@@G3@@
+   * - G3
+     - serious
+     - More gm alone or a capacitor alone does not hold PC. Fix: both, as
+       in E1, with the start-up shown at the corner of weakest bleed (slow,
+       −20 °C, 31.2 µs against 50 µs).
+     - ``bias_kick``, ``source_drain`` and ``startup`` at every corner.
    * - G4
      - serious
      - The plan held both 45 minutes with 3.5 hours of CPU and a 100-minute
