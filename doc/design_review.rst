@@ -605,9 +605,9 @@ from the extracted core unless it says otherwise.
        now measures each ramp's start as the intercept of a straight line
        fitted to its middle, against the edge its count starts from: C1
        starts 28 to 106 ns early and C2 103 to 151 ns early on the landed
-       core. Three recorded attempts (design failures, 2.16) met both rows
-       in the whole sensor but each broke the V_BE2 fall of the drawn
-       switches' own row, so none is kept. Open, with the rows listed.
+       core. Of three recorded attempts (design failures, 2.16) the second
+       and third met both rows in the whole sensor but broke the V_BE2 row
+       of the drawn switches, so none is kept. Open, with the rows listed.
      - Own rows ``ramp_start_c1`` and ``ramp_start_c2`` (12 ns) at every
        corner, in ``signoff/pending``.
    * - E4
@@ -626,10 +626,11 @@ from the extracted core unless it says otherwise.
        checked against, and each garbled input (NaN, inf, repeated columns,
        repeated trim points, a supply given twice, a single pair). A
        repeated results point and a supply given twice are now rejected by
-       the code. The swapped-columns test asserts what it finds. Every
-       mutation of the list was applied by hand to a copy and fails at
-       least one test.
-     - ``make test`` (pytest, 142 tests).
+       the code. The swapped-columns test asserts what it finds. Each
+       mutation that the finding names was written again, applied by hand
+       to a copy, and fails at least one test. The review's own mutation
+       set was not available and is rerun at the next review.
+     - ``make test`` (pytest, 164 tests).
    * - E6
      - serious
      - ``make conversion`` failed on every run, was silent for minutes and
