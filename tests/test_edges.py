@@ -72,31 +72,17 @@ def test_missing_table_fails(tmp_path):
         read_table(tmp_path / "absent.txt")
 
 
-def test_garbled_number_fails(tmp_path):
+@pytest.mark.parametrize("text, message", [
+    ("time v(cmp)\n0 0\n1e-6 1.2x\n2e-6 1.2\n", "not a number"),
+    ("time v(cmp)\n0 0\n1e-6\n2e-6 1.2\n",      "fields"),
+    ("0 0\n1e-6 1.2\n2e-6 1.2\n",                "names"),
+    ("time v(cmp)\n0 0\n2e-6 1.2\n1e-6 1.2\n",  "backwards"),
+    ("time v(cmp)\n0 0\n1e-6 1.2\ninf 1.2\n",   "not finite"),
+])
+def test_garbled_table_fails(tmp_path, text, message):
     path = tmp_path / "run.txt"
-    path.write_text("time v(cmp)\n0 0\n1e-6 1.2x\n2e-6 1.2\n")
-    with pytest.raises(EdgeError, match="not a number"):
-        read_table(path)
-
-
-def test_short_row_fails(tmp_path):
-    path = tmp_path / "run.txt"
-    path.write_text("time v(cmp)\n0 0\n1e-6\n2e-6 1.2\n")
-    with pytest.raises(EdgeError, match="fields"):
-        read_table(path)
-
-
-def test_headerless_table_fails(tmp_path):
-    path = tmp_path / "run.txt"
-    path.write_text("0 0\n1e-6 1.2\n2e-6 1.2\n")
-    with pytest.raises(EdgeError, match="names"):
-        read_table(path)
-
-
-def test_time_running_backwards_fails(tmp_path):
-    path = tmp_path / "run.txt"
-    path.write_text("time v(cmp)\n0 0\n2e-6 1.2\n1e-6 1.2\n")
-    with pytest.raises(EdgeError, match="backwards"):
+    path.write_text(text)
+    with pytest.raises(EdgeError, match=message):
         read_table(path)
 
 
@@ -117,13 +103,6 @@ def test_value_that_is_not_finite_fails(tmp_path, garbled):
     path = tmp_path / "run.txt"
     path.write_text(f"time v(cmp)\n0 0\n1e-6 {garbled}\n2e-6 1.2\n")
     with pytest.raises(EdgeError, match="run.txt:3: value is not finite"):
-        read_table(path)
-
-
-def test_time_that_is_not_finite_fails(tmp_path):
-    path = tmp_path / "run.txt"
-    path.write_text("time v(cmp)\n0 0\n1e-6 1.2\ninf 1.2\n")
-    with pytest.raises(EdgeError, match="not finite"):
         read_table(path)
 
 
