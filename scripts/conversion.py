@@ -146,7 +146,7 @@ def main(argv: list[str]) -> int:
     if not kit_root:
         print("conversion: PDK_ROOT is not set (the folder that holds ihp-sg13g2)", file=sys.stderr)
         return 1
-    print(f"conversion at tt, {VDD} V, {TEMP_C} degC, extracted core, about 3 minutes")
+    print(f"conversion at tt, {VDD} V, {TEMP_C} degC, extracted core, about 4 minutes of one core")
     try:
         figures = run(arguments.out.resolve(), Path(kit_root) / "ihp-sg13g2")
     except (RunError, OSError) as error:

@@ -118,7 +118,7 @@ in `build/`, and `make test` installs pytest with pip when the machine lacks it.
 
 One command builds everything and runs one conversion of the whole sensor with its logic at the
 typical corner (3.0 V, 27 °C) on the extracted core. It prints its progress while ngspice runs,
-about three minutes, and ends with a table of the pair duty, the duty word, the word's distance
+about four minutes on a free core, and ends with a table of the pair duty, the duty word, the word's distance
 from the edge-time duty in clock counts, and the untrimmed reading on the nominal line that it
 names. The run's files stay in `build/conversion/`.
 
