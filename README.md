@@ -20,7 +20,11 @@ cut: S3 never leaves the current without a path, the multiplexer breaks before i
 keep-alive is steered at its drain, the comparator runs on a local copy of the bias, and the bias
 start-up holds in DC. The bipolar array, the switches and the capacitor bank are drawn in Magic
 and pass DRC and LVS with rows of their own, and the whole-sensor rows run on their extraction.
-The real-number model and the datasheet come next.
+After the review of the drawn core, PC is held by a stronger diode and 1.5 pF together, every
+unit source of the mirrors keeps 0.3 V at the slow corner, and the benches measure where each
+ramp starts against the edge that its count starts from. The ramps still start early, the
+untrimmed spread still has two seeds that stop in the solver, and both stay open. The
+real-number model and the datasheet come next.
 
 ## 1. Block diagram
 
@@ -118,9 +122,9 @@ in `build/`, and `make test` installs pytest with pip when the machine lacks it.
 
 One command builds everything and runs one conversion of the whole sensor with its logic at the
 typical corner (3.0 V, 27 °C) on the extracted core. It prints its progress while ngspice runs,
-about four minutes on a free core, and ends with a table of the pair duty, the duty word, the word's distance
-from the edge-time duty in clock counts, and the untrimmed reading on the nominal line that it
-names. The run's files stay in `build/conversion/`.
+for about four minutes of one core, and ends with a table of the pair duty, the duty word, the
+word's distance from the edge-time duty in clock counts, and the untrimmed reading on the
+nominal line that it names. The run's files stay in `build/conversion/`.
 
     make conversion
 
