@@ -355,6 +355,23 @@ the waveforms of the run before the DEM switches to V_BE2 were narrowed
 (design failures, 2.14), which gave 2.83 and 1.42 mV. The bias cell is the
 same in both.
 
+With PC held by the stronger diode and 1.5 pF (design failures, 2.13 and
+2.17), the two crossings were run again on the extracted core of commit
+ce456bc, each by ``signoff sim signoff/tayra.toml conversion`` at the slow or
+fast corner with its temperature, VDDA and VDDL set by ``--at``. The table
+below gives their switching figures and the new rows.
+
+===================  ===========  ============  ============  ==========  ===========
+Crossing             IS stray mV  V_BE2 dip mV  Bias kick mV  Headroom V  Word counts
+===================  ===========  ============  ============  ==========  ===========
+Limit                200          10            1             0.3         2.5
+``ss_wcs_p85c_3v6``  120.4        3.64          0.337         0.506       0.160
+``ff_bcs_m20c_2v2``  84.4         6.28          0.227         0.378       0.449
+===================  ===========  ============  ============  ==========  ===========
+
+Both meet every row but the two ramp-start rows, which stand open at every
+corner (C1 starts 63.2 and 48.3 ns early, C2 126.1 and 137.1 ns).
+
 5. CPU time
 ===========
 

@@ -588,8 +588,9 @@ from the extracted core unless it says otherwise.
        rises from 1.74 to 1.93 µA at tt. Figures from ``signoff sim`` of
        the conversion, startup and current benches at each corner on commit
        3fe92b9, extracted array.
-     - ``bias_kick`` and ``startup`` at every corner in every CI run. The
-       two crossed corners where it failed were not run again.
+     - ``bias_kick`` and ``startup`` at every corner in every CI run. At
+       the two crossed corners where it failed, PC moves 0.337 and
+       0.227 mV (``doc/crossings.rst``, section 4).
    * - E2
      - minor
      - The unit sources had 0.211 V from source to drain at slow, −20 °C,
