@@ -7,8 +7,8 @@
 
 The deck gets the corner's $SIGNOFF_HEADER and $SIGNOFF_NETLIST and the kit's
 1.2 V cells before its .end line, runs in $SIGNOFF_DIR, and is run again with
-its time steps moved when the solver stops. The post command then runs from
-the project's root, as a deck bench's post line would.
+a smaller step cap when the solver stops. The post command then runs from the
+project's root, as a deck bench's post line would.
 
     deck.py benches/mismatch.sp --post "python3 python/measure.py reading mismatch mismatch.txt"
 """

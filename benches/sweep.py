@@ -9,8 +9,7 @@ Every point simulates the whole sensor under its logic from a rail ramp,
 through the corner's $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and measures the
 pair after the discarded first one. Its duty comes from edge times and is
 checked against the logic's word. A point that stops in the solver is run
-again with its time steps moved (python/tayra/solver.py), and each stopped
-log is kept in its folder.
+again with a smaller step cap, and each stopped log is kept in its folder.
 
     sweep.py trim        12 points, two-point trim at 0 and 70 degC, 3.0 V
     sweep.py supply      2.2, 3.0 and 3.6 V at the corner's temperature

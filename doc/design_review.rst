@@ -663,10 +663,11 @@ from the extracted core unless it says otherwise.
        relaxed truncation error): seed 13 ran through only with the 1 pS
        shunt, which also moved the reading of a seed that runs either way
        by 0.12 °C and so is not kept, and seed 18 stopped in every run
-       (design failures, 1.17). Cause not found. Fix for the runs that stop
-       now and then: a stopped run is repeated first with the rail ramp
-       0.1 and 0.2 µs longer, which gave seed 1 the same duty to six
-       digits, then with 90 ns steps. The row stays in ``signoff/pending``
+       (design failures, 1.17). Cause not found. A longer rail ramp gave a
+       seed that runs either way the same duty to six digits, but it
+       repeated some stops to the nanosecond, because the steps mostly fall
+       back into one sequence after the control edges, so the runner keeps
+       its smaller step caps. The row stays in ``signoff/pending``
        with its best figure after these recorded attempts.
      - ``spread_untrimmed`` in every CI run; ``tests/test_solver.py``.
    * - E9
@@ -733,7 +734,7 @@ to G4 and their fixes are below.
      - The plan held both 45 minutes with 3.5 hours of CPU and a 100-minute
        cap, while its own runs needed about 38,000 s of CPU. Fix: one limit,
        100 minutes of CI on 8 cores for a landing. The pair's 20 s and the
-       45 minutes stay goals in ``cpu_budget``. A stopped run is repeated
-       first with a longer rail ramp, which costs no more than the first
-       run (design failures, 1.17).
+       45 minutes stay goals in ``cpu_budget``. Stopped runs are still
+       repeated with smaller step caps, because a longer rail ramp repeats
+       some stops exactly (design failures, 1.17).
      - ``.ci/run``'s wall and CPU lines; the README's CPU table.

@@ -251,15 +251,20 @@ its extraction. None comes from a model.
 
    - Seed 1, which runs either way, gave the same duty with the 10 µs and
      the 10.1 µs ramp (0.457117 in both, 1,646 and 1,353 s of CPU).
+   - A runner that repeated a stopped run first with the ramp 0.1 and 0.2 µs
+     longer was tried in a CI run of commit ce456bc: the conversion runs at
+     fast, −20 and 85 °C stopped once and ran through with the longer ramp,
+     but seed 1 stopped at 1,405.69 µs with both ramps. After the control
+     edges the steps mostly fall back into one sequence, which is also why
+     seed 1's duty did not move, so a longer ramp moves some stops and
+     repeats others, while a smaller cap moves every step. The CI run was
+     stopped and the runner keeps its step caps of 1.16.
 
    Cause: not found. The stops follow the exact steps, and two seeds stop
    so often that no cheap move of the steps carries their 3.2 ms cycle
-   through. Fix, for the runs that stop now and then: a stopped run is
-   repeated first with the rail ramp 0.1 and 0.2 µs longer, which moves
-   every step at the cost of the first run, and then with 90 ns steps,
-   every stopped log kept (``python/tayra/solver.py``). ``spread_untrimmed``
-   stays listed in ``signoff/pending`` with the best figure of the latest
-   CI run, and these runs are its recorded attempts.
+   through. ``spread_untrimmed`` stays listed in ``signoff/pending`` with
+   the best figure of the latest CI run, and these runs are its recorded
+   attempts.
 
 2. Blocks
 =========

@@ -9,7 +9,6 @@ import pytest
 from tayra import solver
 
 DECK = """tayra-duty test deck
-VBAT     BAT      0        PWL(0 0 10u {vdd})
 .control
   tran 100n 0.7m 0 100n uic
 .endc
@@ -19,15 +18,13 @@ VBAT     BAT      0        PWL(0 0 10u {vdd})
 STOPPED = "doAnalyses: TRAN:  Timestep too small; time = 0.000637564, timestep = 1.25e-19\ntran simulation(s) aborted\n"
 
 
-def fake_ngspice(outcomes, ramps=None):
+def fake_ngspice(outcomes):
     """A stand-in for ngspice that writes one log text a call, in order."""
     calls = []
 
     def simulate(command, cwd, env, stdout, stderr, check):
         deck = (cwd / command[-1]).read_text()
         calls.append(solver.TRAN.search(deck)[2])
-        if ramps is not None:
-            ramps.append(solver.RAMP.search(deck)[2])
         text, code = outcomes[len(calls) - 1]
         stdout.write(text)
         return subprocess.CompletedProcess(command, code)
@@ -59,45 +56,23 @@ def test_first_run_that_passes_is_the_only_one(tmp_path):
     assert solver.describe(attempts) == "ran with 100n steps"
 
 
-def test_ramp_is_lengthened_by_the_given_time():
-    deck = solver.with_ramp(DECK, 0.1e-6)
-    assert "PWL(0 0 10.1u {vdd})" in deck
-    assert "PWL(0 0 10u " not in deck
-    assert solver.with_ramp(DECK, 0.0) == DECK
-
-
-def test_deck_without_a_ramp_fails_when_it_must_be_moved():
-    with pytest.raises(solver.SolverError, match="found 0"):
-        solver.with_ramp("title\n.end\n", 0.1e-6)
-
-
-def test_deck_with_two_ramps_fails():
-    with pytest.raises(solver.SolverError, match="found 2"):
-        solver.with_ramp(DECK + "VBAT     OTHER    0        PWL(0 0 10u 3)\n", 0.1e-6)
-
-
-def test_stop_is_repeated_with_a_longer_ramp_and_its_log_kept(tmp_path):
-    ramps = []
-    simulate, calls = fake_ngspice([(STOPPED, 0), ("done\n", 0)], ramps)
+def test_stop_is_repeated_with_the_next_cap_and_its_log_kept(tmp_path):
+    simulate, calls = fake_ngspice([(STOPPED, 0), ("done\n", 0)])
     attempts = solver.run(tmp_path, "point", DECK, simulate=simulate)
-    assert calls == ["100n", "100n"]
-    assert ramps == ["10", "10.1"]
+    assert calls == ["100n", "90n"]
     assert attempts[0].stopped_at == pytest.approx(637.564e-6)
-    assert (tmp_path / "point.stop_1.log").read_text() == STOPPED
+    assert (tmp_path / "point.stop_100n.log").read_text() == STOPPED
     assert (tmp_path / "point.log").read_text() == "done\n"
-    assert "PWL(0 0 10.1u {vdd})" in (tmp_path / "point.sp").read_text()
-    assert solver.describe(attempts) == ("stopped at 637.56 us with 100n steps; "
-                                         "ran with 100n steps and the ramp 0.1 us longer")
+    assert "tran 90n 0.7m 0 90n uic" in (tmp_path / "point.sp").read_text()
+    assert solver.describe(attempts) == "stopped at 637.56 us with 100n steps; ran with 90n steps"
 
 
-def test_stop_at_every_attempt_fails_and_names_each(tmp_path):
-    ramps = []
-    simulate, calls = fake_ngspice([(STOPPED, 0)] * len(solver.ATTEMPTS), ramps)
-    with pytest.raises(solver.SolverError, match="every attempt .*100n steps, .*0.1 us longer.*0.2 us longer.*90n"):
+def test_stop_at_every_cap_fails_and_names_each(tmp_path):
+    simulate, calls = fake_ngspice([(STOPPED, 0)] * len(solver.STEP_CAPS))
+    with pytest.raises(solver.SolverError, match="every step cap .*100n.*90n.*80n"):
         solver.run(tmp_path, "point", DECK, simulate=simulate)
-    assert calls == ["100n", "100n", "100n", "90n"]
-    assert ramps == ["10", "10.1", "10.2", "10"]
-    assert len(list(tmp_path.glob("point.stop_*.log"))) == len(solver.ATTEMPTS)
+    assert calls == list(solver.STEP_CAPS)
+    assert len(list(tmp_path.glob("point.stop_*.log"))) == len(solver.STEP_CAPS)
 
 
 def test_other_failure_is_not_repeated(tmp_path):
@@ -124,4 +99,4 @@ def test_stop_without_a_time_still_counts_as_a_stop(tmp_path):
     simulate, _ = fake_ngspice([("Timestep too small\n", 0), ("done\n", 0)])
     attempts = solver.run(tmp_path, "point", DECK, simulate=simulate)
     assert attempts[0].stopped and attempts[0].stopped_at is None
-    assert solver.describe(attempts) == "stopped with 100n steps; ran with 100n steps and the ramp 0.1 us longer"
+    assert solver.describe(attempts) == "stopped with 100n steps; ran with 90n steps"

@@ -2,13 +2,12 @@
 # solver.py    ngspice runs repeated after a solver stop
 # ---------------------------------------------------------------------------
 
-"""Run one ngspice deck, and run it again with its time steps moved if it stops.
+"""Run one ngspice deck, and run it again with a smaller step cap if it stops.
 
 Some whole-sensor runs stop with "timestep too small" at a supply ramp, a
 control edge or a comparator trip, at a point that moves with any change of
-the time steps (design failures, 1.16). A stopped run is repeated with a
-rail ramp 0.1 us longer, then 0.2 us longer, then with a smaller step cap,
-and the log of every stopped attempt is kept beside the run.
+the time steps (design failures, 1.16). A stopped run is repeated with the
+next step cap, and the log of every stopped attempt is kept beside the run.
 """
 
 from __future__ import annotations
@@ -19,8 +18,7 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable, Sequence
 
-# step cap, and how much longer the rail ramp is
-ATTEMPTS = (("100n", 0.0), ("100n", 0.1e-6), ("100n", 0.2e-6), ("90n", 0.0))
+STEP_CAPS = ("100n", "90n", "80n", "70n")
 
 STOP_SIGN = "Timestep too small"
 FAILURE_SIGNS = ("aborted", "Transient op", "failed to load", "could not find a valid modelname")
@@ -28,12 +26,11 @@ ERROR_LINE = re.compile(r"^\s*Error\b.*$|^.*\berror:.*$|^.*(Undefined parameter|
                         re.MULTILINE)
 
 TRAN = re.compile(r"^(\s*tran\s+)(\S+)(\s+\S+\s+\S+\s+)(\S+)(\s+uic\s*)$", re.MULTILINE)
-RAMP = re.compile(r"^(VBAT\s+\S+\s+\S+\s+PWL\(\s*0\s+0\s+)([0-9.]+)u(\s)", re.MULTILINE)
 STOP_TIME = re.compile(r"Timestep too small; time = ([-+0-9.eE]+)")
 
 
 class SolverError(RuntimeError):
-    """A run that failed, or stopped at every attempt."""
+    """A run that failed, or stopped at every step cap."""
 
 
 @dataclass(frozen=True)
@@ -42,7 +39,6 @@ class Attempt:
     stopped: bool
     stopped_at: float | None
     log: Path
-    longer: float = 0.0
 
 
 def with_step(deck: str, step: str) -> str:
@@ -53,40 +49,30 @@ def with_step(deck: str, step: str) -> str:
     return TRAN.sub(lambda match: f"{match[1]}{step}{match[3]}{step}{match[5]}", deck)
 
 
-def with_ramp(deck: str, longer: float) -> str:
-    """The deck with the rail ramp of its VBAT source longer by longer seconds."""
-    if longer == 0.0:
-        return deck
-    found = RAMP.findall(deck)
-    if len(found) != 1:
-        raise SolverError(f"the deck needs exactly one 'VBAT A B PWL(0 0 Tu ...' ramp, found {len(found)}")
-    return RAMP.sub(lambda match: f"{match[1]}{float(match[2]) + longer * 1e6:g}u{match[3]}", deck)
-
-
 def stop_time(log: str) -> float | None:
     match = STOP_TIME.search(log)
     return float(match[1]) if match else None
 
 
 def run(folder: Path, name: str, deck: str, environment: dict[str, str] | None = None,
-        attempts_to_make: Sequence[tuple[str, float]] = ATTEMPTS,
+        caps: Sequence[str] = STEP_CAPS,
         simulate: Callable[..., subprocess.CompletedProcess] = subprocess.run) -> list[Attempt]:
     """Run folder/name.sp until one attempt passes; return every attempt."""
-    if not attempts_to_make:
-        raise SolverError("no attempt to run with")
+    if not caps:
+        raise SolverError("no step cap to run with")
     attempts: list[Attempt] = []
     log_path = folder / f"{name}.log"
-    for number, (step, longer) in enumerate(attempts_to_make, start=1):
-        (folder / f"{name}.sp").write_text(with_ramp(with_step(deck, step), longer))
+    for step in caps:
+        (folder / f"{name}.sp").write_text(with_step(deck, step))
         with open(log_path, "w") as log:
             result = simulate(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
                               stdout=log, stderr=subprocess.STDOUT, check=False)
         text = log_path.read_text(errors="replace")
         stopped = stop_time(text)
         if STOP_SIGN in text:
-            kept = folder / f"{name}.stop_{number}.log"
+            kept = folder / f"{name}.stop_{step}.log"
             log_path.replace(kept)
-            attempts.append(Attempt(step, True, stopped, kept, longer))
+            attempts.append(Attempt(step, True, stopped, kept))
             continue
         for sign in FAILURE_SIGNS:
             if sign in text:
@@ -96,22 +82,16 @@ def run(folder: Path, name: str, deck: str, environment: dict[str, str] | None =
             raise SolverError(f"{name}: '{error[0].strip()}' in {log_path}")
         if result.returncode != 0:
             raise SolverError(f"{name}: ngspice exited {result.returncode}; see {log_path}")
-        attempts.append(Attempt(step, False, None, log_path, longer))
+        attempts.append(Attempt(step, False, None, log_path))
         return attempts
     where = ", ".join(_stop_text(attempt) for attempt in attempts)
-    raise SolverError(f"{name}: the solver stopped at every attempt ({where}); logs in {folder}")
-
-
-def _steps_text(attempt: Attempt) -> str:
-    if attempt.longer == 0.0:
-        return f"{attempt.step} steps"
-    return f"{attempt.step} steps and the ramp {attempt.longer * 1e6:g} us longer"
+    raise SolverError(f"{name}: the solver stopped at every step cap ({where}); logs in {folder}")
 
 
 def _stop_text(attempt: Attempt) -> str:
     if attempt.stopped_at is None:
-        return f"stopped with {_steps_text(attempt)}"
-    return f"stopped at {attempt.stopped_at * 1e6:.2f} us with {_steps_text(attempt)}"
+        return f"stopped with {attempt.step} steps"
+    return f"stopped at {attempt.stopped_at * 1e6:.2f} us with {attempt.step} steps"
 
 
 def describe(attempts: Sequence[Attempt]) -> str:
@@ -122,5 +102,4 @@ def describe(attempts: Sequence[Attempt]) -> str:
     last = attempts[-1]
     if last.stopped:
         return ", ".join(stops)
-    ran = f"ran with {_steps_text(last)}"
-    return "; ".join([", ".join(stops), ran] if stops else [ran])
+    return "; ".join([", ".join(stops), f"ran with {last.step} steps"] if stops else [f"ran with {last.step} steps"])
