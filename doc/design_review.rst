@@ -631,7 +631,7 @@ from the extracted core unless it says otherwise.
        mutation that the finding names was written again, applied by hand
        to a copy, and fails at least one test. The review's own mutation
        set was not available and is rerun at the next review.
-     - ``make test`` (pytest, 164 tests).
+     - ``make test`` (pytest, 161 tests).
    * - E6
      - serious
      - ``make conversion`` failed on every run, was silent for minutes and
