@@ -87,20 +87,37 @@ def prepared(deck: Path, kit: Path) -> str:
     return "\n".join([title] + lines[:ends[-1]] + includes + lines[ends[-1]:])
 
 
+CAP = re.compile(r"^[0-9]+(\.[0-9]+)?n$")
+
+
+def step_caps(text: str) -> tuple[str, ...]:
+    """Step caps from a list such as '100n,90n', largest first."""
+    caps = tuple(item.strip() for item in text.split(","))
+    if not all(CAP.match(cap) for cap in caps):
+        raise DeckError(f"step caps must be in ns, such as 100n,90n (got '{text}')")
+    values = [float(cap[:-1]) for cap in caps]
+    if values != sorted(values, reverse=True) or len(set(values)) != len(values):
+        raise DeckError(f"step caps must fall from one run to the next (got '{text}')")
+    return caps
+
+
 def main(argv: list[str]) -> int:
     parser = argparse.ArgumentParser(prog="deck.py", description=__doc__.split("\n\n")[0])
     parser.add_argument("deck", type=Path)
     parser.add_argument("--post", default="", help="measurement command, run from the project's root")
+    parser.add_argument("--caps", default=",".join(solver.STEP_CAPS),
+                        help="step caps to run with in turn, with commas between them")
     arguments = parser.parse_args(argv)
 
     try:
+        caps = step_caps(arguments.caps)
         folder = Path(environment("SIGNOFF_DIR"))
         kit = Path(environment("PDK_ROOT")) / "ihp-sg13g2"
         text = prepared(ROOT / arguments.deck if not arguments.deck.is_absolute() else arguments.deck, kit)
         folder.mkdir(parents=True, exist_ok=True)
         shutil.copy(kit / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
         name = arguments.deck.stem
-        attempts = solver.run(folder, name, text, dict(os.environ, PDK="ihp-sg13g2"))
+        attempts = solver.run(folder, name, text, dict(os.environ, PDK="ihp-sg13g2"), caps)
     except (DeckError, solver.SolverError, OSError) as error:
         print(f"deck: {error}", file=sys.stderr)
         return 1

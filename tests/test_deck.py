@@ -74,3 +74,14 @@ def test_figures_are_told_from_other_lines():
     assert deck.FIGURE.match("pair_us = 6.01e+02")
     assert not deck.FIGURE.match("Total analysis time (seconds) = 5")
     assert not deck.FIGURE.match("iavg_ua = nan")
+
+
+def test_step_caps_are_read_in_order():
+    assert deck.step_caps("100n,90n") == ("100n", "90n")
+    assert deck.step_caps("100n") == ("100n",)
+
+
+@pytest.mark.parametrize("text", ["", "100n,", "100u", "100", "90n,100n", "100n,100n", "1e2n"])
+def test_garbled_step_caps_fail(text):
+    with pytest.raises(deck.DeckError):
+        deck.step_caps(text)
