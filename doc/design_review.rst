@@ -631,7 +631,7 @@ from the extracted core unless it says otherwise.
        mutation that the finding names was written again, applied by hand
        to a copy, and fails at least one test. The review's own mutation
        set was not available and is rerun at the next review.
-     - ``make test`` (pytest, 161 tests).
+     - ``make test`` (pytest, 169 tests).
    * - E6
      - serious
      - ``make conversion`` failed on every run, was silent for minutes and
@@ -676,7 +676,10 @@ from the extracted core unless it says otherwise.
        Fix: none to the budget, which stands as ``cpu_budget``. The relaxed
        truncation error of the project's known facts halves the cost of a
        pair but stops DEM cycles at once (design failures, 3.3), so it is
-       not kept. No landing takes more than 100 minutes.
+       not kept. On this session's machine the same decks run about 1.6
+       times slower than in the CI runs of 34d86b9, and the mismatch bench
+       now repeats a stopped seed at one smaller cap only (3.4). Whether a
+       landing stays within 100 minutes here is not measured.
      - ``.ci/run``'s wall and CPU lines; the README's CPU table.
    * - E10
      - minor

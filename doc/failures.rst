@@ -547,6 +547,23 @@ its extraction. None comes from a model.
    (duty 0.456279 against 0.456284), but ``rshunt`` is not kept (1.17).
    Not kept: a DEM cycle is 3.2 ms of these stops.
 
+3.4 CI time on this machine
+   The CI run of commit dbb856e (``.ci/run`` on a clean clone, started at
+   05:30) had not ended when this record was written, 53 minutes later:
+   the conversion and trim benches had ended, and one of the twenty
+   mismatch seeds. Under CI's load a seed took 2,099 s of CPU for 54,173
+   accepted time points, where the CI runs of commit 34d86b9 took about
+   1,300 s for the same count, and the conversion deck at tt 396 s against
+   225 s, so this machine runs the same decks about 1.6 times slower. Seeds
+   1, 3, 4 and 9 stopped at 100 ns and seed 1 again at 90 ns, each stop
+   costing up to a whole cycle again. At that rate the run needs over two
+   hours, more than the 100 minutes that a landing may take. Fix: the
+   mismatch bench repeats a stopped seed at 90 ns only, as further caps
+   cost up to a whole cycle each. A seed that would have run at 80 or 70 ns
+   now leaves the row without a figure, as the seeds that stop at every cap
+   already do (1.17). The time of a CI run with this change has not been
+   measured, and ``cpu_budget`` stays open.
+
 4. Layout
 =========
 
