@@ -58,44 +58,55 @@ whole sensor comes from the extracted core: the three drawn cells as Magic extra
 array through `make extracted`), the bias, comparator and level shifters from their xschem
 schematics, the SPICE level above with estimated loads on the routes between blocks, which are
 not drawn yet, and the logic under d_cosim. The rows of the drawn cells come from their own
-extraction. None comes from a model. "CI run" is `.ci/run` on a clean clone of commit 34d86b9
-(`make check`, which runs `signoff run` on every configuration in `signoff/`); only the
-documents and the reasons in the list of open items changed after it, and a clean-clone CI run
-of commit 203337e gave the same figures. A CI run leaves its
-figures in `build/signoff/NAME/spec/values.csv`. "Schematic" figures are those of the same
-benches with the schematics of the drawn cells, from the run named in their row.
+extraction. None comes from a model. Two runs are named:
+
+- "CI run" is `.ci/run` on a clean clone of commit dbb856e (`make check`, which runs `signoff run`
+  on every configuration in `signoff/`). Its conversion and trim benches had ended when this
+  table was written, and the rest of the run had not, so its other figures are not given here.
+- "Earlier CI run" is the clean-clone CI run of commit 34d86b9, before PC was repaired and before
+  the new rows. Its figures stand for the benches that the CI run had not reached, and the bias
+  repair may move them.
+
+A CI run leaves its figures in `build/signoff/NAME/spec/values.csv`.
 
 | Figure | Condition | Value | Limit | Run |
 |---|---|---|---|---|
-| Pair word against edge-time duty | tt, 3.0 V, 27 °C | 0.23 counts | 2.5 counts | CI run |
-| Pair word against edge-time duty | tt / slow / fast, at −20 and 85 °C | 0.24, 0.29 / 0.12, 0.55 / 0.29, 0.40 counts | 2.5 counts | CI run |
-| Pair duty, second pair after the hold | tt, 3.0 V, −20 / 27 / 85 °C | 0.386344 / 0.456600 / 0.543429 | | CI run |
+| Pair word against edge-time duty | tt, 3.0 V, 27 °C | 0.24 counts | 2.5 counts | CI run |
+| Pair word against edge-time duty | tt / slow / fast, at −20 and 85 °C | 0.23, 0.28 / 0.12, 0.34 / 1.00, 0.36 counts | 2.5 counts | CI run |
+| Pair duty, second pair after the hold | tt, 3.0 V, −20 / 27 / 85 °C | 0.386339 / 0.456596 / 0.543431 | | CI run |
 | IS from V_BE1 while S3 breaks (F2, V1) | tt / slow / fast | 103.5 / 85.3 / 119.0 mV | 200 mV | CI run |
-| V_BE2 below its Φ2 level (F3) | tt / slow / fast | 5.13 / 6.24 / 3.59 mV | 10 mV | CI run |
-| PB or PC against VDDA after an edge (F4) | tt / slow / fast | 2.31 / 1.22 / 3.43 mV | 1 mV | CI run, open in `signoff/pending` |
-| V_BE2 over the last 2 µs of Φ3 (F4) | tt / slow / fast | 0.055 / 0.017 / 0.036 µV | 20 µV | CI run |
-| Error after the two-point trim at 0 and 70 °C | 12 points, −20 to 85 °C, 2.2 to 3.6 V, at tt / slow / fast | 0.155 / 0.145 / 0.166 °C | ±2.0 °C | CI run |
+| V_BE2 below its Φ2 level (F3) | tt / slow / fast | 5.13 / 6.23 / 3.59 mV | 10 mV | CI run |
+| PB or PC against VDDA after an edge (F4, E1) | tt / slow / fast | 0.32 / 0.16 / 0.51 mV | 1 mV | CI run |
+| V_BE2 over the last 2 µs of Φ3 (F4) | tt / slow / fast | 0.041 / 0.022 / 0.011 µV | 20 µV | CI run |
+| Least source-to-drain voltage of the unit sources (E2) | tt / slow / fast | 0.434 / 0.348 / 0.548 V | at least 0.3 V | CI run |
+| C1 ramp start against S1 opening, worst of the pair (E3) | tt / slow / fast | 49.1 / 87.1 / 38.9 ns early | 12 ns | CI run, open in `signoff/pending` |
+| C2 ramp start against S2 opening, worst of the pair (E3) | tt / slow / fast | 126.0 / 140.0 / 122.7 ns early | 12 ns | CI run, open in `signoff/pending` |
+| Error after the two-point trim at 0 and 70 °C | 12 points, −20 to 85 °C, 2.2 to 3.6 V, at tt / slow / fast | 0.151 / 0.145 / 0.169 °C | ±2.0 °C | CI run |
 | Error after the two-point trim, schematics of the drawn cells | the same points | 0.143 / 0.127 / 0.154 °C | ±2.0 °C | `make trim-schematic` on 34d86b9; at fast over 11 of 12 points, as one stops at every step cap (design failures, 4.10) |
-| Untrimmed reading, σ over seeds | tt, 3.0 V, 27 °C, one DEM cycle | 0.525 °C over the 18 seeds that ran | 1.0 °C | CI run; 2 of 20 seeds stop at every step cap, open |
-| Supply sensitivity | tt / slow / fast, 27 °C, 2.2 / 3.0 / 3.6 V | 0.087 / 0.097 / 0.063 °C/V | 0.5 °C/V | CI run |
-| Reading at 2.1 V against 2.2 V (F9) | slow, −20 °C | 0.009 °C | 0.5 °C | CI run |
-| Reading shift under 40 kHz square ripple of ±50 mV (stretch) | tt / slow / fast | 0.070 / 0.020 / 0.181 °C | 1 °C | CI run |
-| VDDA current over a pair | tt, 3.0 V, 27 °C | 1.74 µA | 3 µA | CI run |
-| Bias settling, worst of four cases | tt / slow / fast, −20 / 85 °C | 24.2 / 18.2, 27.6 / 19.5, 21.9 / 16.5 µs | 50 µs | CI run |
-| C2/C1 of the drawn bank (`alpha`) | tt / slow / fast, extracted bank | 9.2393 / 9.2402 / 9.2381 | 9.20375 to 9.29625 | CI run |
-| V_BE2 fall at a multiplexer move of the drawn switches | tt / slow / fast, extracted switches | 3.62 / 2.59 / 4.63 mV | 10 mV | CI run |
-| V_BE1 after a DEM step of the drawn array | tt / slow / fast, extracted array | 0.1 / 0.1 / 0.6 µV | 20 µV | CI run |
-| V_BE1 − V_BE2 after a 100 mV supply edge, selects on VDDA | tt / slow / fast, extracted array | 0.256 / 0.243 / 0.258 mV | 0.5 mV | CI run |
+| Untrimmed reading, σ over seeds | tt, 3.0 V, 27 °C, one DEM cycle | 0.525 °C over the 18 seeds that ran | 1.0 °C | earlier CI run; 2 of 20 seeds stop at every step cap, open |
+| Supply sensitivity | tt / slow / fast, 27 °C, 2.2 / 3.0 / 3.6 V | 0.087 / 0.097 / 0.063 °C/V | 0.5 °C/V | earlier CI run |
+| Reading at 2.1 V against 2.2 V (F9) | slow, −20 °C | 0.009 °C | 0.5 °C | earlier CI run |
+| Reading shift under 40 kHz square ripple of ±50 mV (stretch) | tt / slow / fast | 0.070 / 0.020 / 0.181 °C | 1 °C | earlier CI run |
+| VDDA current over a pair | tt, 3.0 V, 27 °C | 1.93 µA | 3 µA | `signoff sim signoff/tayra.toml current --corner tt` on 3fe92b9 (the bias of the CI run) |
+| Bias settling, worst of four cases | tt / slow / fast, −20 / 85 °C | 26.8 / 17.4, 31.2 / 24.0, 21.3 / 17.1 µs | 50 µs | `signoff sim signoff/tayra.toml startup` on 3fe92b9 |
+| C2/C1 of the drawn bank (`alpha`) | tt / slow / fast, extracted bank | 9.2393 / 9.2402 / 9.2381 | 9.20375 to 9.29625 | earlier CI run |
+| V_BE2 fall at a multiplexer move of the drawn switches | tt / slow / fast, extracted switches | 3.62 / 2.59 / 4.63 mV | 10 mV | earlier CI run |
+| V_BE1 after a DEM step of the drawn array | tt / slow / fast, extracted array | 0.1 / 0.1 / 0.6 µV | 20 µV | earlier CI run |
+| V_BE1 − V_BE2 after a 100 mV supply edge, selects on VDDA | tt / slow / fast, extracted array | 0.256 / 0.243 / 0.258 mV | 0.5 mV | earlier CI run |
 
-The schematic figures of the same CI benches, before the cells were extracted into the whole
-sensor, were 0.143 / 0.129 / 0.158 °C after trim, σ 0.433 °C over 17 seeds, 77 / 60 / 94 mV of
-IS stray and 2.3 / 1.3 / 3.3 mV of V_BE2 fall at tt / slow / fast (CI run of cb08a9d, with the
-wire loads that the drawn cells then had in their place). The own rows of the repairs (F2, F3, F4
-and F9) stand in `signoff/tayra.toml` beside the locked rows and are judged at tt, slow and fast.
-Each drawn cell's configuration also runs the kit's DRC deck, which finds no error, and LVS,
-which matches. Rows not met and parts not built yet are listed in `signoff/pending` with their
-reasons. The crossed corners, which are not part of CI and ran on the schematic, are in
-`doc/crossings.rst`.
+The current bench now runs at slow and fast too, under the own row `supply_current_corners`;
+no run of it there has ended yet, and the review of the drawn core read 2.38 µA at fast before
+the bias repair. The drawn cells did not change after the earlier CI run, so their own rows hold
+as they were. The
+schematic figures of the same CI benches, before the cells were extracted into the whole sensor,
+were 0.143 / 0.129 / 0.158 °C after trim, σ 0.433 °C over 17 seeds, 77 / 60 / 94 mV of IS stray
+and 2.3 / 1.3 / 3.3 mV of V_BE2 fall at tt / slow / fast (CI run of cb08a9d, with the wire loads
+that the drawn cells then had in their place). The own rows of the repairs (F2, F3, F4, F9, E2,
+E3 and E10) stand in `signoff/tayra.toml` beside the locked rows and are judged at tt, slow and
+fast. Each drawn cell's configuration also runs the kit's DRC deck, which finds no error, and
+LVS, which matches. Rows not met and parts not built yet are listed in `signoff/pending` with
+their reasons. The crossed corners, which are not part of CI and ran on the schematic, are in
+`doc/crossings.rst`, with the two whole-sensor crossings of the bias repair on the extracted core.
 
 ## 3. Tools
 
