@@ -193,11 +193,17 @@ All are over the 45 minutes and 3.5 hours of the budget, so CI would not fit 120
 | cb08a9d | schematic | 4,282 s | 32,203 s (8.9 hours) | passed |
 | 34d86b9 | extracted | 4,897 s | 35,034 s (9.7 hours) | passed |
 | 203337e | extracted | 4,625 s | 33,176 s (9.2 hours) | passed |
+| ce456bc | extracted | stopped after 47 minutes, its runner changed back | | none |
+| dbb856e | extracted | not ended 53 minutes in, on a machine about 1.6 times slower | | not seen |
 
 The same decks cost more CPU under CI's load than on their own: the conversion deck at tt took
 225 s there against 160 s alone, and one mismatch seed 1,300 s against 636 s. The twenty
 mismatch seeds, each a 3.2 ms DEM cycle, take the largest share, and several of them run more
-than once after a solver stop (design failures, 1.16).
+than once after a solver stop (design failures, 1.16). On the machine of the last two runs a seed
+took 2,099 s and the conversion deck at tt 396 s under CI's load, for the same time points, so
+a whole run there needs over two hours. The mismatch bench now repeats a stopped seed at one
+smaller step cap only (design failures, 3.4); the time of a run with that change is not
+measured.
 
 ## 5. Contents
 
