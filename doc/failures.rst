@@ -564,6 +564,30 @@ its extraction. None comes from a model.
    already do (1.17). The time of a CI run with this change has not been
    measured, and ``cpu_budget`` stays open.
 
+3.5 A relaxed first run
+   With the CI run of 3.4 over two hours, a runner was tried that starts
+   every whole-sensor run with ``set xtrtol=7`` and steps of up to 250 ns,
+   and repeats a stopped run with XSPICE's tolerance of 1 and the step caps
+   of 1.16. Runs by hand on the extracted core of commit dbb856e, at tt with
+   the CI's cells and sample headers, and ``signoff sim`` of the conversion
+   bench at slow and fast:
+
+   - Mismatch seeds 4 and 7 ran through in 551 and 581 s of CPU on a
+     loaded machine (reading 27.5186 °C for seed 4, against 27.5115 °C at
+     90 ns in the CI run). Seeds 2, 3, 5, 6, 8 and 9 stopped, at 2,921.6,
+     0.0018, 1,159, 1,193, 2,653 and 2,632 µs, and would then run again at
+     100 ns for about 2,100 s each, so the DEM cycles would cost about as
+     much as now.
+   - The conversion deck at slow, −20 °C ran through in 169 s with a pair
+     duty of 0.385110 against 0.385069 at 100 ns in the CI run (about
+     0.03 °C). At fast, 85 °C it ran through in 168 s with 0.545138
+     against 0.544856 at 70 ns in the CI run, 2.8·10⁻⁴ or about 0.18 °C,
+     and a word error of 0.71 against 0.36 counts.
+
+   Not kept: the DEM cycles gain nothing, and at fast the relaxed runs
+   move a pair's duty by a sixth of the model's 0.001, so a bench that
+   mixed relaxed and tight runs would carry that into its figures.
+
 4. Layout
 =========
 

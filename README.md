@@ -178,8 +178,8 @@ pair's share is apportioned by its accepted time points, about a third of the ru
 edge now costs about 65 time points instead of about 1,000. The step cap does not set the cost:
 a trim point at tt, 27 °C, 3.0 V took 127 s with steps of up to 200 ns and 126 s with 100 ns
 (sweep point run on its own, schematic). A relaxed truncation error (`set xtrtol=7`, steps of up
-to 250 ns) halves the cost but stops the DEM cycles of the mismatch bench within their first
-220 µs (design failures, 3.3). The pair misses its budget and stands in `signoff/pending`
+to 250 ns) halves the cost of a short run but stops most DEM cycles of the mismatch bench and
+moves a pair's duty by up to 2.8·10⁻⁴ at fast (design failures, 3.3 and 3.5). The pair misses its budget and stands in `signoff/pending`
 (`cpu_budget`).
 
 `.ci/run` prints its wall time, the CPU time of all its children and the core count. The table
