@@ -169,17 +169,17 @@ gives what one pair costs, with the commit and the core that each run simulated.
 | Second pair of the conversion bench | repairs (24f7cc0), schematic | slow, 2.2 V, −20 °C | about 56 s | 5,000 accepted | about 670 |
 | Conversion bench, 750 µs run, by `make conversion` | 6bfa638, extracted | tt, 3.0 V, 27 °C | 267 s for the run, under a load of nine runs on 8 cores | 12,614 accepted | 2,190 |
 
-The first-cut figures come from the review of the first cut (tt) and from
-`signoff sim signoff/tayra.toml conversion --corner slow --at temp=-20` on that cut. The repaired
-figures come from the conversion deck run on its own at each corner with the kit's default
-tolerances, `method=gear` and steps of at most 100 ns: 160 s for the 750 µs run at tt (12,519
-accepted and 2,143 rejected points) and 181 s for the 1.1 ms run at slow (16,044 and 2,143). The
-pair's share is apportioned by its accepted time points, about a third of the run. A control
-edge now costs about 65 time points instead of about 1,000. The step cap does not set the cost:
-a trim point at tt, 27 °C, 3.0 V took 127 s with steps of up to 200 ns and 126 s with 100 ns
-(sweep point run on its own, schematic). A relaxed truncation error (`set xtrtol=7`, steps of up
-to 250 ns) halves the cost of a short run but stops most DEM cycles of the mismatch bench and
-moves a pair's duty by up to 2.8·10⁻⁴ at fast (design failures, 3.3 and 3.5). The pair misses its budget and stands in `signoff/pending`
+The first-cut figures come from the review of the first cut (tt) and from `signoff sim
+signoff/tayra.toml conversion --corner slow --at temp=-20` on that cut. The repaired figures come
+from the conversion deck run on its own at each corner with the kit's default tolerances,
+`method=gear` and steps of at most 100 ns: 160 s for the 750 µs run at tt (12,519 accepted and
+2,143 rejected points) and 181 s for the 1.1 ms run at slow (16,044 and 2,143). The pair's share is
+apportioned by its accepted time points, about a third of the run. A control edge now costs about
+65 time points instead of about 1,000. The step cap does not set the cost: a trim point at tt, 27
+°C, 3.0 V took 127 s with steps of up to 200 ns and 126 s with 100 ns (sweep point run on its own,
+schematic). A relaxed truncation error (`set xtrtol=7`, steps of up to 250 ns) halves the cost of a
+short run but stops most DEM cycles of the mismatch bench and moves a pair's duty by up to 2.8·10⁻⁴
+at fast (design failures, 3.3 and 3.5). The pair misses its budget and stands in `signoff/pending`
 (`cpu_budget`).
 
 `.ci/run` prints its wall time, the CPU time of all its children and the core count. The table
