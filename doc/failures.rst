@@ -561,8 +561,12 @@ its extraction. None comes from a model.
    mismatch bench repeats a stopped seed at 90 ns only, as further caps
    cost up to a whole cycle each. A seed that would have run at 80 or 70 ns
    now leaves the row without a figure, as the seeds that stop at every cap
-   already do (1.17). The time of a CI run with this change has not been
-   measured, and ``cpu_budget`` stays open.
+   already do (1.17). On the final commit, ``signoff sim signoff/tayra.toml
+   mismatch --samples 2 -j 2`` ran seed 2 with the same reading as the CI
+   run (27.5210 °C) in 986 s of CPU with two runs on the machine, against
+   2,099 s under CI's eight, so a run's CPU time about doubles under full
+   load. The time of a CI run with this change has not been measured, and
+   ``cpu_budget`` stays open.
 
 3.5 A relaxed first run
    With the CI run of 3.4 over two hours, a runner was tried that starts
