@@ -7,10 +7,11 @@
 
 The deck gets the corner's $SIGNOFF_HEADER and $SIGNOFF_NETLIST and the kit's
 1.2 V cells before its .end line, runs in $SIGNOFF_DIR, and is run again with
-a smaller step cap when the solver stops. The post command then runs from the
-project's root, as a deck bench's post line would.
+a smaller step cap when the solver stops. With --strobe the run ends 10 us
+after that node first rises. The post command then runs from the project's
+root, as a deck bench's post line would.
 
-    deck.py benches/mismatch.sp --post "python3 python/measure.py reading mismatch mismatch.txt"
+    deck.py benches/mismatch.sp --strobe valid_dem --post "python3 python/measure.py reading mismatch mismatch.txt"
 """
 
 from __future__ import annotations
@@ -107,6 +108,8 @@ def main(argv: list[str]) -> int:
     parser.add_argument("--post", default="", help="measurement command, run from the project's root")
     parser.add_argument("--caps", default=",".join(solver.STEP_CAPS),
                         help="step caps to run with in turn, with commas between them")
+    parser.add_argument("--strobe", default=None,
+                        help="node whose first rise ends the run, after a margin")
     arguments = parser.parse_args(argv)
 
     try:
@@ -117,7 +120,8 @@ def main(argv: list[str]) -> int:
         folder.mkdir(parents=True, exist_ok=True)
         shutil.copy(kit / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
         name = arguments.deck.stem
-        attempts = solver.run(folder, name, text, dict(os.environ, PDK="ihp-sg13g2"), caps)
+        attempts = solver.run(folder, name, text, dict(os.environ, PDK="ihp-sg13g2"), caps,
+                              strobe=arguments.strobe)
     except (DeckError, solver.SolverError, OSError) as error:
         print(f"deck: {error}", file=sys.stderr)
         return 1

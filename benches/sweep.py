@@ -8,8 +8,9 @@
 Every point simulates the whole sensor under its logic from a rail ramp,
 through the corner's $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and measures the
 pair after the discarded first one. Its duty comes from edge times and is
-checked against the logic's word. A point that stops in the solver is run
-again with a smaller step cap, and each stopped log is kept in its folder.
+checked against the logic's word, and the run ends 10 us after the word's
+strobe. A point that stops in the solver is run again with a smaller step
+cap, and each stopped log is kept in its folder.
 
     sweep.py trim        12 points, two-point trim at 0 and 70 degC, 3.0 V
     sweep.py supply      2.2, 3.0 and 3.6 V at the corner's temperature
@@ -142,7 +143,7 @@ def run_point(base: Path, point: Point) -> tuple[float, str]:
 
     run_env = dict(os.environ, PDK="ihp-sg13g2")
     try:
-        attempts = solver.run(folder, "point", deck, run_env)
+        attempts = solver.run(folder, "point", deck, run_env, strobe="valid")
     except solver.SolverError as error:
         raise SweepError(f"point {point.name}: {error}") from None
     try:

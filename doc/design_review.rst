@@ -737,7 +737,11 @@ to G4 and their fixes are below.
      - The plan held both 45 minutes with 3.5 hours of CPU and a 100-minute
        cap, while its own runs needed about 38,000 s of CPU. Fix: one limit,
        100 minutes of CI on 8 cores for a landing. The pair's 20 s and the
-       45 minutes stay goals in ``cpu_budget``. Stopped runs are still
-       repeated with smaller step caps, because a longer rail ramp repeats
-       some stops exactly (design failures, 1.17).
+       45 minutes stay goals in ``cpu_budget``. Stopped sweep, conversion
+       and current runs are still repeated with smaller step caps, because
+       a longer rail ramp repeats some stops exactly (design failures,
+       1.17). Every whole-sensor run now ends 10 µs after the strobe of the
+       word that its bench measures, and the mismatch bench runs each seed
+       once, so a stopped seed is not carried through and the untrimmed
+       spread stays listed (design failures, 3.6).
      - ``.ci/run``'s wall and CPU lines; the README's CPU table.

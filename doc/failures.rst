@@ -260,6 +260,35 @@ its extraction. None comes from a model.
      repeats others, while a smaller cap moves every step. The CI run was
      stopped and the runner keeps its step caps of 1.16.
 
+1.18 The co-simulated logic is not the cause of the stops
+   On the extracted core of commit 9439684 seed 1 of the mismatch bench
+   stopped at 1,405.69 µs with 100 ns steps and at 2,164.56 µs with 90 ns,
+   and seed 3 at 1,942.08 µs with 100 ns (``signoff sim signoff/tayra.toml
+   mismatch --samples 3``). A run of seed 1 that saved every node from
+   1,380 µs shows a C1 trip at 1,405.33 µs and nothing moving at the stop.
+   Its log, like most stop logs, has "XSPICE time is behind vtime" just
+   before the stop: the co-simulation has run on to a clock edge of a step
+   that the analog solver then rejected, and it cannot go back.
+
+   - The logic was synthesised by Yosys to 1,945 gates and flip-flops and
+     written as XSPICE digital devices, whose state the event queue takes
+     back with a rejected step, in place of ``d_cosim``. Seeds 1, 3, 4, 5,
+     6, 7 and 9 and the conversion deck at tt, 27 °C all stopped between
+     289 and 446 µs, at control edges, earlier than with ``d_cosim``. Not
+     kept.
+   - In the public source of ngspice's OSDI interface, the PSP devices of
+     ``sg13_hv`` take their start from the last Newton iterate in every
+     mode, where the kit's native devices (VBIC among them) restart from
+     their stored state after a failed step. A failed step at a control
+     edge would then leave every smaller step a bad start, which fits
+     "every smaller step fails as well" (1.16). This was read, not tested
+     on the installed ngspice 45, and the project runs the installed
+     ngspice as it is.
+
+   The stops stay a property of the solver at control edges. The runners
+   keep their step caps, and the mismatch bench runs each seed once
+   (3.6).
+
    Cause: not found. The stops follow the exact steps, and two seeds stop
    so often that no cheap move of the steps carries their 3.2 ms cycle
    through. ``spread_untrimmed`` stays listed in ``signoff/pending`` with
@@ -591,6 +620,34 @@ its extraction. None comes from a model.
    Not kept: the DEM cycles gain nothing, and at fast the relaxed runs
    move a pair's duty by a sixth of the model's 0.001, so a bench that
    mixed relaxed and tight runs would carry that into its figures.
+
+3.6 CI over its limit, by a fixed run length and repeated seeds
+   The CI run of commit 9439684 did not end within CI's 120 minutes: the
+   sign-off of the whole sensor had printed its table, and the three drawn
+   blocks were still to run. Runs by hand on that commit gave the shares:
+
+   - Each whole-sensor run went on to a fixed stop time that covers its
+     slowest case. At tt, 27 °C the conversion deck's word is strobed at
+     639.7 µs of 750, at 85 °C at 578.7 µs, and a DEM cycle's word at
+     2,925.7 µs of 3,200.
+   - Seed 2 of the mismatch bench took 883 s of CPU with up to eight other
+     runs beside it (reading 27.5210 °C, as in the CI run of dbb856e).
+     Seeds 1 and 3 stopped at 100 ns, seed
+     1 again at 90 ns (1.18), and each repeat costs up to a whole cycle.
+   - The same 150 µs deck took 37 s of CPU alone, 41 to 46 s with eight
+     copies on the 8 cores and 47 to 52 s with sixteen, so the machine loses
+     little to load up to one run a core.
+
+   Fix: a whole-sensor run now ends 10 µs after the strobe of the word that
+   its bench measures (``--strobe`` of the runners). The strobe pauses the
+   transient and the run goes on to the margin, so every time step up to
+   there is the same. The conversion deck at tt then ended at 641.7 µs with
+   12,675 time points against 14,807, and printed the same figures
+   (pair duty 0.456596, word error 0.2370 counts). The current bench's pair
+   ends 6.1 µs after the strobe, inside the margin. The mismatch bench runs
+   each seed once at 100 ns: a stopped seed leaves the row without a
+   figure, as seeds 13 and 18 already did at every cap (1.17), and
+   ``spread_untrimmed`` stays listed.
 
 4. Layout
 =========

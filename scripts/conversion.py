@@ -99,7 +99,7 @@ def run(folder: Path, kit: Path) -> dict[str, float]:
                        SIGNOFF_HEADER=str(folder / "header.spice"),
                        SIGNOFF_NETLIST=str(folder / "cells.spice"),
                        SIGNOFF_DIR=str(folder))
-    command = ["python3", str(ROOT / "benches" / "deck.py"), "benches/conversion.sp",
+    command = ["python3", str(ROOT / "benches" / "deck.py"), "benches/conversion.sp", "--strobe", "valid",
                "--post", "python3 python/measure.py conversion conversion.txt --switching"]
     output = folder / "run.log"
     # one line rewritten in a terminal, a line every 30 s in a log
@@ -116,7 +116,7 @@ def run(folder: Path, kit: Path) -> dict[str, float]:
             if reached is None or (not terminal and elapsed - printed < 30):
                 continue
             printed = elapsed
-            line = f"simulated {reached:3.0f} of {STOP_US} us after {elapsed:3.0f} s"
+            line = f"simulated {reached:3.0f} us of at most {STOP_US} after {elapsed:3.0f} s"
             print(f"\r{line}" if terminal else line, end="" if terminal else "\n", flush=True)
     if terminal:
         print()

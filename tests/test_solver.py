@@ -100,3 +100,73 @@ def test_stop_without_a_time_still_counts_as_a_stop(tmp_path):
     attempts = solver.run(tmp_path, "point", DECK, simulate=simulate)
     assert attempts[0].stopped and attempts[0].stopped_at is None
     assert solver.describe(attempts) == "stopped with 100n steps; ran with 90n steps"
+
+
+# ---------------------------------------------------------------------------
+# End of a run after its strobe
+# ---------------------------------------------------------------------------
+
+def test_strobe_wraps_the_one_transient_in_order():
+    lines = solver.with_strobe(DECK, "valid").splitlines()
+    at = lines.index("  tran 100n 0.7m 0 100n uic")
+    assert lines[at - 1] == "  stop when v(valid) > 0.5"
+    assert lines[at + 2] == "  let strobe_level = v(valid)[length(time) - 1]"
+    assert "    let finish_time = strobe_time + 10u" in lines
+    assert lines[-2:] == [".endc", ".end"]
+
+
+def test_no_strobe_leaves_the_deck_alone():
+    assert solver.with_strobe(DECK, None) == DECK
+
+
+def test_strobe_deck_still_takes_each_step_cap():
+    deck = solver.with_step(solver.with_strobe(DECK, "valid_dem"), "90n")
+    assert "tran 90n 0.7m 0 90n uic" in deck
+    assert "stop when v(valid_dem) > 0.5" in deck
+
+
+@pytest.mark.parametrize("name", ["", "Valid", "v(valid)", "valid;quit", "1valid"])
+def test_garbled_strobe_fails(name):
+    with pytest.raises(solver.SolverError):
+        solver.with_strobe(DECK, name)
+
+
+def test_strobe_needs_exactly_one_transient():
+    with pytest.raises(solver.SolverError):
+        solver.with_strobe(DECK.replace("  tran", "  tran 1n 1u 0 1n uic\n  tran"), "valid")
+    with pytest.raises(solver.SolverError):
+        solver.with_strobe(".control\n.endc\n", "valid")
+
+
+STROBED = """tayra-duty strobe test
+VSTROBE  VALID 0 PULSE(0 1 {rise} 1n 1n 100u 1)
+RLOAD    VALID 0 1k
+.control
+  set num_threads=1
+  tran 100n 200u 0 100n uic
+  let last = time[length(time) - 1]
+  echo "last_us = $&last"
+.endc
+.end
+"""
+
+
+def ngspice_last_time(folder, deck):
+    (folder / "strobe.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "strobe.sp"], cwd=folder, capture_output=True, text=True,
+                            check=False)
+    assert result.returncode == 0, result.stdout + result.stderr
+    found = [line for line in result.stdout.splitlines() if line.startswith("last_us = ")]
+    assert len(found) == 1, result.stdout
+    return float(found[0].split(" = ")[1]) * 1e6
+
+
+@pytest.mark.parametrize("rise_us", [30, 70])
+def test_run_ends_ten_microseconds_after_the_strobe(tmp_path, rise_us):
+    deck = solver.with_strobe(STROBED.format(rise=f"{rise_us}u"), "valid")
+    assert ngspice_last_time(tmp_path, deck) == pytest.approx(rise_us + 10, abs=0.2)
+
+
+def test_run_without_a_strobe_reaches_its_stop_time(tmp_path):
+    deck = solver.with_strobe(STROBED.format(rise="500u"), "valid")
+    assert ngspice_last_time(tmp_path, deck) == pytest.approx(200, abs=0.01)
