@@ -165,6 +165,11 @@ test: pytest
 check: all pytest
 	bash scripts/check.sh
 
+# the Icarus reset test of tayra_ctrl, as the logic bench runs it
+.PHONY: reset-test
+reset-test:
+	python3 scripts/logic_bench.py
+
 # one typical-corner conversion of the extracted core: duty, word and reading
 conversion: all
 	python3 scripts/conversion.py
