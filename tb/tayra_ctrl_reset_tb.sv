@@ -92,11 +92,12 @@ module tayra_ctrl_reset_tb;
 
     // Every output bit is read 1 ns after each clock edge, once the
     // registers have settled.
-    bit checking = 1'b0;
-    int edges    = 0;
-    int unknown  = 0;
-    int words    = 0;
+    bit checking  = 1'b0;
+    int edges     = 0;
+    int unknown   = 0;
+    int words     = 0;
     int dem_words = 0;
+    int reported  = 0;
 
     always @(clk) begin
         if (checking) begin
@@ -117,9 +118,10 @@ module tayra_ctrl_reset_tb;
         end
         edges++;
         if (found > 0) begin
-            if (unknown == 0 || edges <= REPORTED_EDGES) begin
-                $display("reset test: %0d unknown at %0t ns, bias_en %b s1 %b s2 %b st %b ka %b mux %b chop %b sel %b duty %b duty_dem %b valid %b valid_dem %b fault %b",
-                         found, $time, bias_en, s1, s2, st, ka, mux, chop, sel,
+            if (reported < REPORTED_EDGES) begin
+                reported++;
+                $display("reset test: %0d unknown at %0.1f ns, bias_en %b s1 %b s2 %b st %b ka %b mux %b chop %b sel %b duty %b duty_dem %b valid %b valid_dem %b fault %b",
+                         found, $realtime, bias_en, s1, s2, st, ka, mux, chop, sel,
                          duty, duty_dem, valid, valid_dem, fault);
             end
             unknown += found;

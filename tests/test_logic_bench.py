@@ -16,17 +16,17 @@ sys.modules["logic_bench"] = logic_bench
 spec.loader.exec_module(logic_bench)
 
 FOUND = """\
-reset test: 2 unknown at 62 ns, bias_en x s1 0 s2 0 st 000 ka 0 mux 0 chop 0 sel 00000000x
-reset test: 2 unknown at 125 ns, bias_en x s1 0 s2 0 st 000 ka 0 mux 0 chop 0 sel 00000000x
+reset test: 2 unknown at 63.5 ns, bias_en x s1 0 s2 0 st 000 ka 0 mux 0 chop 0 sel 00000000x
+reset test: 2 unknown at 126.0 ns, bias_en x s1 0 s2 0 st 000 ka 0 mux 0 chop 0 sel 00000000x
 reset test: 9 pair words, 1 DEM words
 reset test: checked 22659 edges, 20 unknown output bits
-tb/tayra_ctrl_reset_tb.sv:173: $finish called at 1416250000 (1ps)
+tb/tayra_ctrl_reset_tb.sv:175: $finish called at 1416250000 (1ps)
 """
 
 CLEAN = """\
 reset test: 9 pair words, 1 DEM words
 reset test: checked 22659 edges, 0 unknown output bits
-tb/tayra_ctrl_reset_tb.sv:173: $finish called at 1416250000 (1ps)
+tb/tayra_ctrl_reset_tb.sv:175: $finish called at 1416250000 (1ps)
 """
 
 # duty loses its reset, so it stays unknown until the first pair word
