@@ -108,6 +108,37 @@ LVS, which matches. Rows not met and parts not built yet are listed in `signoff/
 their reasons. The crossed corners, which are not part of CI and ran on the schematic, are in
 `doc/crossings.rst`, with the two whole-sensor crossings of the bias repair on the extracted core.
 
+### 2.1 Reset test of the logic
+
+The reset test runs the RTL of `tayra_ctrl` in Icarus Verilog (`tb/tayra_ctrl_reset_tb.sv`,
+through `scripts/logic_bench.py`) from an unknown start. At time 0 the 8 MHz clock runs, rst_n and
+en are unknown and cmp is undriven. rst_n falls 20 ns later, before the first rising edge, and is
+held low for five clocks, with en still unknown for the first four. After the release, en stays low
+for 32 clocks and is then raised. A stand-in for the comparator trips 150 clocks after S1 opens and
+130 clocks after S2 opens, and leaves cmp undriven while bias_en is low, so the logic runs ten pairs
+up to its first DEM word. en is then dropped for 32 clocks and raised again for 1,024 more. Every
+output bit is read 1 ns after each clock edge from the start of reset, and the figure is the number
+of bits found X or Z, summed over all edges. The bench fails when it compiles or runs with an error,
+or when a clean run has not reached a pair word and a DEM word.
+
+Reset is asserted before the first clock edge because Icarus takes the else branch of an `if` on an
+unknown condition, which would load a register that lacks a reset with a known value and hide it.
+The test judges outputs alone, so a register that the powered-down state clears before it can reach
+an output (the phase, the DEM pointer and the comparator synchroniser) would pass without its reset.
+A copy of the RTL with the reset of `duty` removed gives a count above zero in
+`tests/test_logic_bench.py`. Icarus reads the RTL as written and notes that it ignores the `unique`
+qualifier of the two case statements.
+
+The table below gives the figure of the locked row `logic_reset`.
+
+| Figure | Condition | Value | Limit | Run |
+|---|---|---|---|---|
+| Output bits unknown after reset (`logic.unknown_outputs`) | 22,659 clock edges, Icarus 13 | 0 | 0 | `signoff sim signoff/tayra.toml logic` on 806e66a |
+
+The same bench carries the rows `logic_failures` and `logic_checked` of the self-checking bench
+around the real-number model, which is not built yet, so both stand in `signoff/pending`.
+`make reset-test` runs the test by hand, in `build/logic/reset/`.
+
 ## 3. Tools
 
 The project needs `signoff`, the sign-off command of this workplace, installed on the machine. It
@@ -217,7 +248,8 @@ The table below lists where each part of the IP lies.
 | `rtl/` | the conversion control and its d_cosim wrapper |
 | `benches/` | sign-off decks, the runner that repeats a deck after a solver stop, the sweep bench for trim, supply, ripple and headroom, block testbenches and shared includes |
 | `python/tayra/` | edge reading, pair duties, switching figures, readings, the two-point trim and the repeated solver runs |
+| `tb/` | the Icarus reset testbench of the logic |
 | `tests/` | pytest tests, and planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations of the whole sensor and of each drawn cell, the locked limits and the open items |
 | `doc/` | the design review table, the design failures, the crossed corners and the layout pictures |
-| `scripts/` | kit headers, the check script, the crossed-corner runs, the array's netlist for simulation and the layout pictures |
+| `scripts/` | kit headers, the check script, the logic bench, the crossed-corner runs, the array's netlist for simulation and the layout pictures |
