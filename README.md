@@ -172,7 +172,7 @@ nominal line that it names. The run's files stay in `build/conversion/`.
 
 One command runs the tests: the Python tests, then `signoff run` on every configuration in
 `signoff/`, then the open items. CI calls it, through `.ci/run`, which also installs the Debian
-and Python packages that the tests use. A whole run takes over an hour on 8 cores.
+and Python packages that the tests use. A whole run takes over an hour on 8 cores (section 4.1).
 
     make check
 
@@ -206,9 +206,13 @@ from the conversion deck run on its own at each corner with the kit's default to
 `method=gear` and steps of at most 100 ns: 160 s for the 750 µs run at tt (12,519 accepted and
 2,143 rejected points) and 181 s for the 1.1 ms run at slow (16,044 and 2,143). The pair's share is
 apportioned by its accepted time points, about a third of the run. A control edge now costs about
-65 time points instead of about 1,000. The step cap does not set the cost: a trim point at tt, 27
-°C, 3.0 V took 127 s with steps of up to 200 ns and 126 s with 100 ns (sweep point run on its own,
-schematic). A relaxed truncation error (`set xtrtol=7`, steps of up to 250 ns) halves the cost of a
+65 time points instead of about 1,000. On the schematic a trim point at tt, 27 °C, 3.0 V took
+127 s with steps of up to 200 ns and 126 s with 100 ns (sweep point run on its own). On the
+extracted core of 9439684 the cap sets more of the cost: 7,263 of the conversion deck's 12,614
+accepted points at tt, 27 °C lie at the 100 ns cap, along the ramps, and about 4,000 lie below 1 ns
+at the control edges. Caps of 200, 300 and 500 ns took 171, 162 and 156 s of CPU against 191 s
+and moved the pair duty by 0.9, 1.8 and 4.0·10⁻⁵ (runs side by side on 8 cores); the cap stays at
+100 ns, because larger steps stop more runs (design failures, 1.16). A relaxed truncation error (`set xtrtol=7`, steps of up to 250 ns) halves the cost of a
 short run but stops most DEM cycles of the mismatch bench and moves a pair's duty by up to 2.8·10⁻⁴
 at fast (design failures, 3.3 and 3.5). The pair misses its budget and stands in `signoff/pending`
 (`cpu_budget`).
