@@ -150,6 +150,15 @@ trim-schematic: all
 	  --out $(BUILD)/signoff/trim-schematic
 
 # ---------------------------------------------------------------------------
+# Routed control logic by the stock ORFS flow, in build/flow; CI runs it
+# through the flow bench of the sign-off
+# ---------------------------------------------------------------------------
+
+.PHONY: flow
+flow:
+	python3 scripts/flow.py
+
+# ---------------------------------------------------------------------------
 # Tests and sign-off
 # ---------------------------------------------------------------------------
 

@@ -1,0 +1,36 @@
+# ---------------------------------------------------------------------------
+# constraint.sdc    timing constraints of tayra_ctrl
+# ---------------------------------------------------------------------------
+
+current_design tayra_ctrl
+
+# ---------------------------------------------------------------------------
+# Clock
+# ---------------------------------------------------------------------------
+
+set clk_period 125.0
+set io_delay   [expr {0.2 * $clk_period}]
+
+create_clock -name clk -period $clk_period [get_ports clk]
+set_clock_uncertainty -setup 0.2  [get_clocks clk]
+set_clock_uncertainty -hold  0.05 [get_clocks clk]
+
+# ---------------------------------------------------------------------------
+# Ports
+# ---------------------------------------------------------------------------
+
+set inputs [all_inputs -no_clocks]
+
+set_driving_cell -lib_cell sg13g2_buf_4 $inputs
+set_load 0.010 [all_outputs]
+
+set_input_delay  $io_delay -clock clk $inputs
+set_output_delay $io_delay -clock clk [all_outputs]
+
+# ---------------------------------------------------------------------------
+# Derates
+# ---------------------------------------------------------------------------
+
+# Cells and nets, at both corners
+set_timing_derate -early 0.95
+set_timing_derate -late  1.05
