@@ -118,7 +118,8 @@ of open items, `signoff/pending`, and is not a sign-off.
 The build also uses ngspice 45 with XSPICE and d_cosim, xschem, Verilator (through ngspice's
 vlnggen), Icarus Verilog, Magic (which draws the cells from their scripts), KLayout (signoff's
 DRC, and the layout pictures through the Python of `$PYTHON_EXE`), Python 3 with pip (the tests
-install pytest), GNU make and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
+install pytest), GNU make and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`. The control
+logic is routed by OpenROAD-flow-scripts with its Yosys and OpenROAD, from `$FLOW_HOME`.
 
 ## 4. Use
 
@@ -205,7 +206,37 @@ a whole run there needs over two hours. The mismatch bench now repeats a stopped
 smaller step cap only (design failures, 3.4); the time of a run with that change is not
 measured.
 
-## 5. Contents
+## 5. Routed control logic
+
+The control logic `tayra_ctrl` is synthesised, placed and routed by the stock
+OpenROAD-flow-scripts of `$FLOW_HOME` on the ihp-sg13g2 platform, from `flow/config.mk` and
+`flow/constraint.sdc`. The flow repairs and times both Liberty corners of the platform together
+(slow, 1.08 V and 125 °C, and fast, 1.32 V and −40 °C) on the 8 MHz clock, with every cell and
+net delay derated by 0.95 early and 1.05 late (`set_timing_derate`). The inputs and outputs are
+given 25 ns, a fifth of the period, outside the block. Its work, reports and layout stay in
+`build/flow/`, and nothing is written into the flow's own folder.
+
+    make flow
+
+`scripts/flow.py` runs the flow from synthesis to the KLayout DRC of the final GDS on two cores,
+then reads the final reports and prints the three figures below. It exits with an error when
+the flow fails or a report is missing or cannot be read. The sign-off runs it as the command
+bench `flow`. The global density and 800 µm coverage rules of the minimal DRC deck are printed
+apart and not counted, because they judge a whole chip after its fill (14 of them fail on the
+bare block).
+
+The table below gives the figures of `signoff sim signoff/tayra.toml flow` on commit 282eb3a,
+which took 5.3 minutes of wall time and 7.9 minutes of CPU. `make flow` on the same commit with
+an empty `HOME` gave the same figures in 8.4 minutes of wall time, on a machine with a load of
+about 17 on its 8 cores.
+
+| Figure | Value | Limit |
+|---|---|---|
+| Worst setup slack, slow and fast corners, 5% derate | 96.13 ns (slow) | at least 0 |
+| Worst hold slack, slow and fast corners, 5% derate | 0.123 ns (fast) | at least 0 |
+| Routing, DRC and antenna violations | 0 | 0 |
+
+## 6. Contents
 
 The table below lists where each part of the IP lies.
 
@@ -220,4 +251,5 @@ The table below lists where each part of the IP lies.
 | `tests/` | pytest tests, and planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations of the whole sensor and of each drawn cell, the locked limits and the open items |
 | `doc/` | the design review table, the design failures, the crossed corners and the layout pictures |
-| `scripts/` | kit headers, the check script, the crossed-corner runs, the array's netlist for simulation and the layout pictures |
+| `flow/` | the ORFS configuration, constraints, routing tracks and corner slack report of the control logic |
+| `scripts/` | kit headers, the check script, the flow bench of the control logic, the crossed-corner runs, the array's netlist for simulation and the layout pictures |
