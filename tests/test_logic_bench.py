@@ -89,7 +89,7 @@ def test_register_without_reset_is_counted(tmp_path, capsys):
     design = tmp_path / "tayra_ctrl.sv"
     design.write_text(planted)
 
-    assert logic_bench.main(["--rtl", str(design), "--out", str(tmp_path / "run")]) == 0
+    assert logic_bench.main(["--rtl", str(design), "--out", str(tmp_path / "run"), "--reset-only"]) == 0
     printed = capsys.readouterr().out
     match = re.fullmatch(r"unknown_outputs = (\d+)\n", printed)
     assert match and int(match.group(1)) > 0
