@@ -165,9 +165,15 @@ test: pytest
 check: all pytest
 	bash scripts/check.sh
 
-# the Icarus reset test of tayra_ctrl, as the logic bench runs it
+# the Icarus reset test of tayra_ctrl alone
 .PHONY: reset-test
 reset-test:
+	python3 scripts/logic_bench.py --reset-only
+
+# the whole logic bench: the reset test, then the self-checking bench around
+# the model in Icarus and Verilator, in build/logic/
+.PHONY: logic
+logic:
 	python3 scripts/logic_bench.py
 
 # one typical-corner conversion of the extracted core: duty, word and reading

@@ -33,8 +33,8 @@ layout or from the model, which did not exist then.
        same way (``python/tayra/conversion.py``).
      - Conversion bench: ``conversion.word_error_counts``, the pair word against
        the summed edge-time duty. The logic bench with a ±5 mV offset in the
-       model and the mismatch row over 20 seeds are the other covers; the logic
-       bench is not built yet (``signoff/pending``).
+       model (its two offset lanes) and the mismatch row over 20 seeds are the
+       other covers.
    * - R2
      - serious
      - CPU time of one pair measured. It is far over the 13 s budget, so the
@@ -106,15 +106,17 @@ layout or from the model, which did not exist then.
      - The DEM pointer advances only on an accepted pair that counts, the DEM
        sums clear on en and on a rejection, and valid_dem needs nine accepted
        pairs that cover every unit.
-     - The logic bench with en toggled mid-cycle and a forced timeout; not
-       built yet (``signoff/pending``).
+     - The logic bench with en toggled mid-cycle and a forced timeout, which
+       checks nine distinct SEL codes behind every valid_dem.
    * - R11
      - serious
      - A pair is rejected and fault is set for a charge phase under 64 clocks,
        at 2048 clocks, or with cmp high at the end of Φ1 or Φ3. The divider
        never starts on a zero denominator.
-     - The logic bench with the comparator stuck high, stuck low and glitching;
-       not built yet. The logic fault is to plant a stuck comparator there.
+     - The logic bench with the comparator stuck high, stuck low and
+       glitching, in Icarus and Verilator. The planted fault
+       ``tests/faults/stuck_comparator_accepted.patch`` drops the rejection
+       at the timeout, and the bench then counts failures.
    * - R12
      - minor
      - Every level shifter reads as input low while VDDL is absent (OUT low,
@@ -123,8 +125,8 @@ layout or from the model, which did not exist then.
        S3 on V_BE2.
      - ``benches/blocks/tayra_ls_powerup_tb.sp`` (VDDA ramped with VDDL at 0,
        then VDDL with IN low). The conversion and current benches ramp VDDL
-       and VDDA from zero before reset. The ramp of the whole core with VDDA
-       current is part of the logic bench, not built yet.
+       and VDDA from zero before reset. The logic bench runs the same order
+       on the model and checks the parked core and its VDDA current.
 
 2. Cases from the second review of the plan
 ===========================================
@@ -143,9 +145,9 @@ held for the plan.
        up, and the first pair is accepted about 17 °C low.
      - fixed in the logic
      - ``tayra_ctrl`` discards the first completed pair after en rises and
-       after every rejection, and starts the DEM sums after it. The late VDDA
-       ramp belongs in the logic bench, which is not built yet; it stands in
-       ``signoff/pending``.
+       after every rejection, and starts the DEM sums after it. The logic
+       bench ramps VDDA late, during the hold and after it, and checks that
+       every word follows a discarded pair on a settled bias.
    * - No configuration checks the layout or holds the extracted core to its
        limits, so the stretch trim row printed by the schematic configuration
        says nothing of the drawn core.

@@ -26,7 +26,7 @@ ROOT    = Path(__file__).resolve().parent.parent
 BENCH   = ROOT / "tb" / "tayra_ctrl_reset_tb.sv"
 RTL     = ROOT / "rtl" / "tayra_ctrl.sv"
 TOP     = "tayra_ctrl_reset_tb"
-TIMEOUT = 600
+TIMEOUT = 1800
 
 SUMMARY_START = "reset test: checked"
 SUMMARY       = re.compile(r"^reset test: checked (\d+) edges, (\d+) unknown output bits$")

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_logic_bench.py    summary and planted fault of the reset test
+# test_logic_bench.py    summaries and planted faults of the logic bench
 # ---------------------------------------------------------------------------
 
 import importlib.util
@@ -103,3 +103,102 @@ def test_design_that_does_not_compile_fails(tmp_path, capsys):
     captured = capsys.readouterr()
     assert captured.out == ""
     assert "iverilog exited" in captured.err
+
+
+# ---------------------------------------------------------------------------
+# Self-checking bench summaries
+# ---------------------------------------------------------------------------
+
+CASES     = ROOT / "tests" / "cases"
+ICARUS    = (CASES / "logic_icarus.log").read_text()
+VERILATOR = (CASES / "logic_verilator.log").read_text()
+
+
+def test_counts_are_read_from_each_summary():
+    assert logic_bench.check_counts(ICARUS, "icarus") == (1231, 2)
+    assert logic_bench.check_counts(VERILATOR, "verilator") == (1224, 0)
+
+
+@pytest.mark.parametrize("order", [("icarus", "verilator"), ("verilator", "icarus")])
+def test_failures_add_and_the_smaller_checked_count_is_kept(order):
+    logs   = {"icarus": ICARUS, "verilator": VERILATOR}
+    counts = {simulator: logic_bench.check_counts(logs[simulator], simulator) for simulator in order}
+    assert logic_bench.combined(counts) == (1224, 2)
+
+
+@pytest.mark.parametrize("smaller", ["icarus", "verilator"])
+def test_smaller_checked_count_wins_whichever_simulator_has_it(smaller):
+    counts = {"icarus": (500, 0), "verilator": (500, 0)}
+    counts[smaller] = (120, 1)
+    assert logic_bench.combined(counts) == (120, 1)
+
+
+@pytest.mark.parametrize("simulator", ["icarus", "verilator"])
+def test_missing_simulator_fails(simulator):
+    counts = {"icarus": (1224, 0), "verilator": (1224, 0)}
+    del counts[simulator]
+    with pytest.raises(logic_bench.BenchError, match=f"no summary from {simulator}"):
+        logic_bench.combined(counts)
+
+
+def test_missing_check_summary_fails():
+    log = VERILATOR.replace("logic bench: checked 1224, failures 0\n", "")
+    with pytest.raises(logic_bench.BenchError, match="no summary"):
+        logic_bench.check_counts(log, "verilator")
+
+
+def test_empty_check_log_fails():
+    with pytest.raises(logic_bench.BenchError, match="no summary"):
+        logic_bench.check_counts("", "icarus")
+
+
+@pytest.mark.parametrize("summary", [
+    "logic bench: checked 1224, failures x",
+    "logic bench: checked 1224, failures -1",
+    "logic bench: checked 1224 failures 0",
+    "logic bench: checked , failures 0",
+    "logic bench: checked 1224, failures 0, 3",
+    "logic bench: checked 1224, failures",
+])
+def test_garbled_check_summary_fails(summary):
+    log = VERILATOR.replace("logic bench: checked 1224, failures 0", summary)
+    with pytest.raises(logic_bench.BenchError, match="garbled"):
+        logic_bench.check_counts(log, "verilator")
+
+
+def test_two_check_summaries_fail():
+    with pytest.raises(logic_bench.BenchError, match="2 summary lines"):
+        logic_bench.check_counts(ICARUS + VERILATOR, "icarus")
+
+
+def test_no_check_made_fails():
+    with pytest.raises(logic_bench.BenchError, match="no check"):
+        logic_bench.check_counts("logic bench: checked 0, failures 0\n", "icarus")
+
+
+def test_more_failures_than_checks_fail():
+    with pytest.raises(logic_bench.BenchError, match="failed 9 of 3"):
+        logic_bench.check_counts("logic bench: checked 3, failures 9\n", "icarus")
+
+
+def test_simulator_that_fails_stops_the_bench(tmp_path, capsys, monkeypatch):
+    def broken(run_dir, rtl):
+        raise logic_bench.BenchError("verilator exited with 1")
+
+    monkeypatch.setattr(logic_bench, "run_verilator", broken)
+    monkeypatch.setattr(logic_bench, "run_icarus", lambda run_dir, rtl: (1224, 0))
+    monkeypatch.setattr(logic_bench, "run", lambda run_dir, rtl: 0)
+
+    assert logic_bench.main(["--out", str(tmp_path / "run")]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "verilator exited" in captured.err
+
+
+def test_bench_prints_the_three_figures(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(logic_bench, "run_verilator", lambda run_dir, rtl: (1230, 1))
+    monkeypatch.setattr(logic_bench, "run_icarus", lambda run_dir, rtl: (1224, 2))
+    monkeypatch.setattr(logic_bench, "run", lambda run_dir, rtl: 0)
+
+    assert logic_bench.main(["--out", str(tmp_path / "run")]) == 0
+    assert capsys.readouterr().out == "unknown_outputs = 0\nfailures = 3\nchecked = 1224\n"

@@ -23,8 +23,9 @@ and pass DRC and LVS with rows of their own, and the whole-sensor rows run on th
 After the review of the drawn core, PC is held by a stronger diode and 1.5 pF together, every
 unit source of the mirrors keeps 0.3 V at the slow corner, and the benches measure where each
 ramp starts against the edge that its count starts from. The ramps still start early, the
-untrimmed spread still has two seeds that stop in the solver, and both stay open. The
-real-number model and the datasheet come next.
+untrimmed spread still has two seeds that stop in the solver, and both stay open. A first cut of
+the real-number model carries the self-checking bench of the logic. Its agreement with the
+transistors and the datasheet come next.
 
 ## 1. Block diagram
 
@@ -136,8 +137,55 @@ The table below gives the figure of the locked row `logic_reset`.
 | Output bits unknown after reset (`logic.unknown_outputs`) | 22,659 clock edges, Icarus 13 | 0 | 0 | `signoff sim signoff/tayra.toml logic` on 806e66a |
 
 The same bench carries the rows `logic_failures` and `logic_checked` of the self-checking bench
-around the real-number model, which is not built yet, so both stand in `signoff/pending`.
-`make reset-test` runs the test by hand, in `build/logic/reset/`.
+of section 2.2. `make reset-test` runs the reset test alone, in `build/logic/reset/`.
+
+### 2.2 Real-number model and self-checking logic bench
+
+The real-number model `tayra_model` (`model/tayra_model.sv`) stands for the analog core under
+`tayra_ctrl`. The bias current follows a power of absolute temperature and settles with one time
+constant once EN is high and VDDA is above 2.1 V. Each bipolar unit has V_BE(T, I) from the
+bandgap form, and the units in parallel share one V_BE set by the sum of their saturation
+currents, so the per-unit V_BE errors of a parameter give the DEM residue to second order. C1_eff
+and C2_eff = α·C1_eff charge from the steered current only while S1 or S2 is open and S3 is on
+them. The comparator compares the multiplexer's input with V_BE1, adds an input offset whose sign
+CHOP reverses, and trips after a delay that depends on the ramp. An input can hold its output
+high or low or add short glitches. While VDDL or VDDA is absent the model takes the level
+shifters' defined state (EN low, S1 and S2 closed, S3 on V_BE2). This first cut has nominal
+typical-corner parameters taken from the documents, and each parameter names its source. The
+bench that sets them from block simulations at every corner, and the row `model_agreement`, are
+not built yet.
+
+The self-checking bench (`tb/tayra_logic_tb.sv`) runs fourteen lanes, each a `tayra_ctrl` with its
+own model, on one 8 MHz clock for at most 48,000 clocks. Every conversion is recorded from the
+switch edges and the comparator edge, as the transistor benches read it. Every pair word is
+checked against the counts that the switch timing implies, against the edge-time duty of its pair
+(2.5 counts), and for a settled bias at the start of its pair. Every DEM word is checked for nine
+distinct SEL codes and against the edge-time duty of its nine pairs. The lanes are listed below.
+
+| Lane | Case |
+|---|---|
+| nominal, −20 °C, 85 °C | one DEM cycle at each temperature |
+| offset +5 mV, −5 mV | the summed counts of each pair land on the offset-free duty, the mean of the two duties misses it by more than 5·10⁻⁴ (R1) |
+| mismatch | per-unit V_BE errors of up to ±2.5 mV; the pair words spread, the DEM word stays within 40 LSB of the nominal one |
+| en toggled | en low for 32 clocks after the third pair word; duty_dem clears, and the next DEM word has nine distinct SEL codes (R10) |
+| timeout | the comparator held low after the fourth pair word until fault rises; no word from that pair, and the next DEM word has nine distinct SEL codes (R10) |
+| stuck high, stuck low, glitching | 8,000 clocks with a faulty comparator set fault and give no word; a healthy comparator then brings a word and clears fault (R11) |
+| late VDDA, hold / pair | VDDA ramps in 10 µs, 240 or 4,800 clocks after en rose; no word before VDDA, and every word after it follows a discarded pair on a settled bias |
+| power-up | VDDA with VDDL at 0, then VDDL under reset, then en; the core stays parked below 0.1 µA of VDDA until en (R12) |
+
+The figures below come from the model, not from transistors. They were given by `make logic` on
+2f9d839, with Icarus 13 and Verilator 5.046.
+
+| Figure | Value | Limit |
+|---|---|---|
+| Checks in Icarus / Verilator (`logic.checked` is the smaller) | 1,224 / 1,224 | at least 100 |
+| Failed checks, summed over both (`logic.failures`) | 0 | 0 |
+| DEM word at −20 / 27 / 85 °C, model | 25,524 / 30,000 / 35,537 | |
+
+The Icarus run takes about 21 s of CPU and the Verilator build about 66 s of CPU on two jobs.
+The planted fault `tests/faults/stuck_comparator_accepted.patch` keeps the timeout of a charge
+phase but drops its rejection, so a comparator stuck low gives words, and the bench then counts
+failures. `make logic` runs the whole logic bench by hand, in `build/logic/`.
 
 ## 3. Tools
 
@@ -252,7 +300,8 @@ The table below lists where each part of the IP lies.
 | `rtl/` | the conversion control and its d_cosim wrapper |
 | `benches/` | sign-off decks, the runner that repeats a deck after a solver stop, the sweep bench for trim, supply, ripple and headroom, block testbenches and shared includes |
 | `python/tayra/` | edge reading, pair duties, switching figures, readings, the two-point trim and the repeated solver runs |
-| `tb/` | the Icarus reset testbench of the logic |
+| `model/` | the real-number model of the analog core |
+| `tb/` | the reset testbench and the self-checking testbench of the logic |
 | `tests/` | pytest tests, and planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations of the whole sensor and of each drawn cell, the locked limits and the open items |
 | `doc/` | the design review table, the design failures, the crossed corners and the layout pictures |
