@@ -174,7 +174,8 @@ distinct SEL codes and against the edge-time duty of its nine pairs. The lanes a
 | power-up | VDDA with VDDL at 0, then VDDL under reset, then en; the core stays parked below 0.1 µA of VDDA until en (R12) |
 
 The figures below come from the model, not from transistors. They were given by `make logic` on
-2f9d839, with Icarus 13 and Verilator 5.046.
+2f9d839, with Icarus 13 and Verilator 5.046, and again by `signoff sim signoff/tayra.toml logic`
+on 9d7d751, where the three rows of the logic read met.
 
 | Figure | Value | Limit |
 |---|---|---|
@@ -185,7 +186,8 @@ The figures below come from the model, not from transistors. They were given by 
 The Icarus run takes about 21 s of CPU and the Verilator build about 66 s of CPU on two jobs.
 The planted fault `tests/faults/stuck_comparator_accepted.patch` keeps the timeout of a charge
 phase but drops its rejection, so a comparator stuck low gives words, and the bench then counts
-failures. `make logic` runs the whole logic bench by hand, in `build/logic/`.
+failures: on a copy of 9d7d751 with the patch applied, the logic bench printed 36 failures in
+1,679 checks. `make logic` runs the whole logic bench by hand, in `build/logic/`.
 
 ## 3. Tools
 
