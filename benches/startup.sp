@@ -140,8 +140,10 @@ BUT      UT       0        V = 8.617333e-5*(temper + 273.15)
         let worst = settle
       end
     else
+      * one failed case fails the row, so the later cases are left out
       let failed = 1
       echo "case {$&case}: final bias current out of band or start-up branch still on"
+      break
     end
     let index = index + 1
   end

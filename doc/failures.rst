@@ -649,6 +649,17 @@ its extraction. None comes from a model.
    figure, as seeds 13 and 18 already did at every cap (1.17), and
    ``spread_untrimmed`` stays listed.
 
+   With these changes the CI run of commit e799809 (``.ci/run`` on a clean
+   clone with an empty HOME) ended green in 5,445 s on 8 cores and 38,311 s
+   of CPU, the first part of it beside other work on the machine. Its
+   sign-off of the whole sensor took 4,575 s for the rows and 707 s for the
+   planted faults, nearly all of it the start-up fault, whose bench ran its
+   four cases at each of six points although the first case already fails.
+   The startup bench now leaves out the later cases once one has failed; on
+   the patched copy at tt, 27 °C the run then ended in 144 s. Nine of the
+   twenty seeds stopped (1, 3, 4, 7, 9, 13, 17, 18 and 19), and the eleven
+   that ran read σ 0.553 °C.
+
 4. Layout
 =========
 
