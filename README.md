@@ -61,12 +61,9 @@ schematics, the SPICE level above with estimated loads on the routes between blo
 not drawn yet, and the logic under d_cosim. The rows of the drawn cells come from their own
 extraction. None comes from a model. Two runs are named:
 
-- "CI run" is `.ci/run` on a clean clone of commit dbb856e (`make check`, which runs `signoff run`
-  on every configuration in `signoff/`). Its conversion and trim benches had ended when this
-  table was written, and the rest of the run had not, so its other figures are not given here.
-- "Earlier CI run" is the clean-clone CI run of commit 34d86b9, before PC was repaired and before
-  the new rows. Its figures stand for the benches that the CI run had not reached, and the bias
-  repair may move them.
+- "CI run" is `.ci/run` on a clean clone of commit e799809 with an empty HOME (`make check`,
+  which runs `signoff run` on every configuration in `signoff/`). It ended with
+  `check: 5 passed, 0 failed`.
 
 A CI run leaves its figures in `build/signoff/NAME/spec/values.csv`.
 
@@ -84,21 +81,21 @@ A CI run leaves its figures in `build/signoff/NAME/spec/values.csv`.
 | C2 ramp start against S2 opening, worst of the pair (E3) | tt / slow / fast | 126.0 / 140.0 / 122.7 ns early | 12 ns | CI run, open in `signoff/pending` |
 | Error after the two-point trim at 0 and 70 °C | 12 points, −20 to 85 °C, 2.2 to 3.6 V, at tt / slow / fast | 0.151 / 0.145 / 0.169 °C | ±2.0 °C | CI run |
 | Error after the two-point trim, schematics of the drawn cells | the same points | 0.143 / 0.127 / 0.154 °C | ±2.0 °C | `make trim-schematic` on 34d86b9; at fast over 11 of 12 points, as one stops at every step cap (design failures, 4.10) |
-| Untrimmed reading, σ over seeds | tt, 3.0 V, 27 °C, one DEM cycle | 0.525 °C over the 18 seeds that ran | 1.0 °C | earlier CI run; 2 of 20 seeds stop at every step cap, open |
-| Supply sensitivity | tt / slow / fast, 27 °C, 2.2 / 3.0 / 3.6 V | 0.087 / 0.097 / 0.063 °C/V | 0.5 °C/V | earlier CI run |
-| Reading at 2.1 V against 2.2 V (F9) | slow, −20 °C | 0.009 °C | 0.5 °C | earlier CI run |
-| Reading shift under 40 kHz square ripple of ±50 mV (stretch) | tt / slow / fast | 0.070 / 0.020 / 0.181 °C | 1 °C | earlier CI run |
-| VDDA current over a pair | tt, 3.0 V, 27 °C | 1.93 µA | 3 µA | `signoff sim signoff/tayra.toml current --corner tt` on 3fe92b9 (the bias of the CI run) |
-| Bias settling, worst of four cases | tt / slow / fast, −20 / 85 °C | 26.8 / 17.4, 31.2 / 24.0, 21.3 / 17.1 µs | 50 µs | `signoff sim signoff/tayra.toml startup` on 3fe92b9 |
-| C2/C1 of the drawn bank (`alpha`) | tt / slow / fast, extracted bank | 9.2393 / 9.2402 / 9.2381 | 9.20375 to 9.29625 | earlier CI run |
-| V_BE2 fall at a multiplexer move of the drawn switches | tt / slow / fast, extracted switches | 3.62 / 2.59 / 4.63 mV | 10 mV | earlier CI run |
-| V_BE1 after a DEM step of the drawn array | tt / slow / fast, extracted array | 0.1 / 0.1 / 0.6 µV | 20 µV | earlier CI run |
-| V_BE1 − V_BE2 after a 100 mV supply edge, selects on VDDA | tt / slow / fast, extracted array | 0.256 / 0.243 / 0.258 mV | 0.5 mV | earlier CI run |
+| Untrimmed reading, σ over seeds | tt, 3.0 V, 27 °C, one DEM cycle | no figure: 9 of 20 seeds stop; σ 0.553 °C over the 11 that ran | 1.0 °C | CI run, open (design failures, 1.18 and 3.6) |
+| Supply sensitivity | tt / slow / fast, 27 °C, 2.2 / 3.0 / 3.6 V | 0.091 / 0.106 / 0.095 °C/V | 0.5 °C/V | CI run |
+| Reading at 2.1 V against 2.2 V (F9) | slow, −20 °C | 0.004 °C | 0.5 °C | CI run |
+| Reading shift under 40 kHz square ripple of ±50 mV (stretch) | tt / slow / fast | 0.074 / 0.008 / 0.183 °C | 1 °C | CI run |
+| VDDA current over a pair | tt, 3.0 V, 27 °C | 1.93 µA | 3 µA | CI run |
+| VDDA current over a pair, own row at every corner | tt / slow / fast | 1.93 / 1.44 / 2.64 µA | 3 µA | CI run |
+| Bias settling, worst of four cases | tt / slow / fast, −20 / 85 °C | 26.8 / 17.4, 31.2 / 24.0, 21.3 / 17.1 µs | 50 µs | CI run |
+| C2/C1 of the drawn bank (`alpha`) | tt / slow / fast, extracted bank | 9.2393 / 9.2402 / 9.2381 | 9.20375 to 9.29625 | CI run |
+| V_BE2 fall at a multiplexer move of the drawn switches | tt / slow / fast, extracted switches | 3.62 / 2.59 / 4.63 mV | 10 mV | CI run |
+| V_BE1 after a DEM step of the drawn array | tt / slow / fast, extracted array | 0.1 / 0.1 / 0.6 µV | 20 µV | CI run |
+| V_BE1 − V_BE2 after a 100 mV supply edge, selects on VDDA | tt / slow / fast, extracted array | 0.256 / 0.243 / 0.258 mV | 0.5 mV | CI run |
 
-The current bench now runs at slow and fast too, under the own row `supply_current_corners`;
-no run of it there has ended yet, and the review of the drawn core read 2.38 µA at fast before
-the bias repair. The drawn cells did not change after the earlier CI run, so their own rows hold
-as they were. The
+The current bench runs at slow and fast too, under the own row `supply_current_corners`; the
+review of the drawn core read 2.38 µA at fast before the bias repair, and the CI run reads
+2.64 µA there after it. The
 schematic figures of the same CI benches, before the cells were extracted into the whole sensor,
 were 0.143 / 0.129 / 0.158 °C after trim, σ 0.433 °C over 17 seeds, 77 / 60 / 94 mV of IS stray
 and 2.3 / 1.3 / 3.3 mV of V_BE2 fall at tt / slow / fast (CI run of cb08a9d, with the wire loads
@@ -281,15 +278,20 @@ All are over the 45 minutes and 3.5 hours of the budget, so CI would not fit 120
 | 203337e | extracted | 4,625 s | 33,176 s (9.2 hours) | passed |
 | ce456bc | extracted | stopped after 47 minutes, its runner changed back | | none |
 | dbb856e | extracted | not ended 53 minutes in, on a machine about 1.6 times slower | | not seen |
+| 9439684 | extracted | over CI's 7,200 s, three drawn blocks still to run | | none |
+| e799809 | extracted | 5,445 s, on a machine about 1.6 times slower | 38,311 s (10.6 hours) | passed |
 
 The same decks cost more CPU under CI's load than on their own: the conversion deck at tt took
 225 s there against 160 s alone, and one mismatch seed 1,300 s against 636 s. The twenty
 mismatch seeds, each a 3.2 ms DEM cycle, take the largest share, and several of them run more
 than once after a solver stop (design failures, 1.16). On the machine of the last two runs a seed
 took 2,099 s and the conversion deck at tt 396 s under CI's load, for the same time points, so
-a whole run there needs over two hours. The mismatch bench now repeats a stopped seed at one
-smaller step cap only (design failures, 3.4); the time of a run with that change is not
-measured.
+a whole run there needed over two hours, and the landing of 9439684 passed CI's 120 minutes.
+Since e799809 every whole-sensor run ends 10 µs after the strobe of the word that its bench
+measures, and the mismatch bench runs each seed once (design failures, 3.6). The first part of
+the run of e799809 shared the machine with other work. Its sign-off of the whole sensor took
+4,575 s for the rows and 707 s for the planted faults, which the startup bench's early end of a
+failed run has since cut.
 
 ## 5. Routed control logic
 
