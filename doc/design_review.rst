@@ -745,6 +745,7 @@ to G4 and their fixes are below.
        1.17). Every whole-sensor run now ends 10 µs after the strobe of the
        word that its bench measures, and the mismatch bench runs each seed
        once, so a stopped seed is not carried through and the untrimmed
-       spread stays listed (design failures, 3.6). The CI run of e799809
-       took 5,445 s on 8 cores and 38,311 s of CPU.
+       spread stays listed (design failures, 3.6). The CI runs of e799809
+       and 46cb03c took 5,445 and 5,247 s on 8 cores and 38,311 and
+       37,898 s of CPU.
      - ``.ci/run``'s wall and CPU lines; the README's CPU table.

@@ -658,7 +658,10 @@ its extraction. None comes from a model.
    The startup bench now leaves out the later cases once one has failed; on
    the patched copy at tt, 27 °C the run then ended in 144 s. Nine of the
    twenty seeds stopped (1, 3, 4, 7, 9, 13, 17, 18 and 19), and the eleven
-   that ran read σ 0.553 °C.
+   that ran read σ 0.553 °C. The CI run of commit 46cb03c, with this
+   change and with the logic bench, the routed flow and the planted logic
+   fault added, ended green in 5,247 s on 8 cores and 37,898 s of CPU, with
+   333 s for the two planted faults of the whole sensor.
 
 4. Layout
 =========

@@ -63,7 +63,7 @@ extraction. None comes from a model. Two runs are named:
 
 - "CI run" is `.ci/run` on a clean clone of commit e799809 with an empty HOME (`make check`,
   which runs `signoff run` on every configuration in `signoff/`). It ended with
-  `check: 5 passed, 0 failed`.
+  `check: 5 passed, 0 failed`. The CI run of 46cb03c gave the same figures for these rows.
 
 A CI run leaves its figures in `build/signoff/NAME/spec/values.csv`.
 
@@ -172,7 +172,7 @@ distinct SEL codes and against the edge-time duty of its nine pairs. The lanes a
 
 The figures below come from the model, not from transistors. They were given by `make logic` on
 2f9d839, with Icarus 13 and Verilator 5.046, and again by `signoff sim signoff/tayra.toml logic`
-on 9d7d751, where the three rows of the logic read met.
+on 9d7d751, where the three rows of the logic read met, and in the CI run of 46cb03c.
 
 | Figure | Value | Limit |
 |---|---|---|
@@ -280,6 +280,7 @@ All are over the 45 minutes and 3.5 hours of the budget, so CI would not fit 120
 | dbb856e | extracted | not ended 53 minutes in, on a machine about 1.6 times slower | | not seen |
 | 9439684 | extracted | over CI's 7,200 s, three drawn blocks still to run | | none |
 | e799809 | extracted | 5,445 s, on a machine about 1.6 times slower | 38,311 s (10.6 hours) | passed |
+| 46cb03c | extracted, with the logic and flow benches | 5,247 s, on the same machine | 37,898 s (10.5 hours) | passed |
 
 The same decks cost more CPU under CI's load than on their own: the conversion deck at tt took
 225 s there against 160 s alone, and one mismatch seed 1,300 s against 636 s. The twenty
@@ -291,7 +292,8 @@ Since e799809 every whole-sensor run ends 10 µs after the strobe of the word th
 measures, and the mismatch bench runs each seed once (design failures, 3.6). The first part of
 the run of e799809 shared the machine with other work. Its sign-off of the whole sensor took
 4,575 s for the rows and 707 s for the planted faults, which the startup bench's early end of a
-failed run has since cut.
+failed run has cut to 333 s in the run of 46cb03c, which also ran the logic bench, the routed
+flow and the planted logic fault, and took 4,769 s for the rows.
 
 ## 5. Routed control logic
 
@@ -315,7 +317,7 @@ bare block).
 The table below gives the figures of `signoff sim signoff/tayra.toml flow` on commit 282eb3a,
 which took 5.3 minutes of wall time and 7.9 minutes of CPU. `make flow` on the same commit with
 an empty `HOME` gave the same figures in 8.4 minutes of wall time, on a machine with a load of
-about 17 on its 8 cores.
+about 17 on its 8 cores. The CI run of 46cb03c gave the same three figures.
 
 | Figure | Value | Limit |
 |---|---|---|
