@@ -69,7 +69,8 @@ layout or from the model, which did not exist then.
        after S3 has left V_C1. Φ3 is 16 µs.
      - Conversion bench at tt: ``vbe2_lowest_v`` (V_BE2 after the hold) and
        ``vbe2_drift_uv`` (its change across each Φ4). The slow-corner run on the
-       extracted core needs the layout, which is not built yet.
+       extracted core is part of CI since the core was drawn (CI run of
+       46cb03c).
    * - R6
      - serious
      - S3 is of minimum width (0.3/0.45 µm). The model will take C1_eff and
@@ -362,7 +363,8 @@ seed, and reported the five findings below. The fixes were then made.
        supply's 0.9 mV droop at control edges counted. Fix: both are taken
        against VDDA. PC still moves about 1 mV when S3 joins V_C1.
      - ``tests/test_switching.py`` with a droop that PB follows;
-       ``bias_kick`` stays open for PC in ``signoff/pending``.
+       ``bias_kick`` was open for PC until the repair of section 10 (E1),
+       and is met at tt, slow and fast in the CI run of 46cb03c.
    * - A5
      - minor
      - The mismatch deck stopped at 2.9 ms, 1.7% after the DEM word, while
@@ -401,8 +403,9 @@ on the schematic and are not part of CI. The cases are listed below.
        process, −20 °C, 2.2 V after control edges, against 1 mV, as at the
        locked corners (design failures, 2.13). Not fixed; every other row of
        the conversion deck is met there.
-     - ``tayra:spec:bias_kick`` in ``signoff/pending``, which names the
-       crossed figures.
+     - ``tayra:spec:bias_kick`` in ``signoff/pending`` at the time; after
+       the repair of section 10 (E1) the two crossings read 0.337 and
+       0.227 mV (``doc/crossings.rst``, section 4).
    * - C2
      - minor
      - The Q1 mirror source's overdrive falls to 0.233 V at typical MOS with

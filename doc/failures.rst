@@ -641,9 +641,9 @@ its extraction. None comes from a model.
    Fix: a whole-sensor run now ends 10 µs after the strobe of the word that
    its bench measures (``--strobe`` of the runners). The strobe pauses the
    transient and the run goes on to the margin, so every time step up to
-   there is the same. The conversion deck at tt then ended at 641.7 µs with
-   12,675 time points against 14,807, and printed the same figures
-   (pair duty 0.456596, word error 0.2370 counts). The current bench's pair
+   there is the same. The conversion deck at tt on the extracted core then
+   ended at 641.7 µs with 12,675 time points against 14,807, and printed
+   the same figures (pair duty 0.456596, word error 0.2370 counts). The current bench's pair
    ends 6.1 µs after the strobe, inside the margin. The mismatch bench runs
    each seed once at 100 ns: a stopped seed leaves the row without a
    figure, as seeds 13 and 18 already did at every cap (1.17), and
@@ -765,3 +765,34 @@ its extraction. None comes from a model.
    bank. The schematic's error at fast is taken over the other 11 points,
    0.1535 °C, from the run's own point files with the project's trim
    (``python/tayra/trim.py``); with the by-hand point it is the same.
+
+5. Logic and the routed control
+===============================
+
+5.1 A reset test that an unknown input can pass
+   In the first version of the Icarus reset test, rst_n and en were still
+   unknown at the first rising clock edge. Icarus then takes the ``else``
+   branch of each register, so a register whose reset was removed still got
+   a known value, and removing the reset of ``bias_en`` read 0 unknown
+   outputs. Fix: the testbench asserts rst_n before the first rising edge.
+   With that, a copy with the reset of ``duty`` removed gives 80,064
+   unknown output bits (``tests/test_logic_bench.py``). Registers that en
+   low clears before they reach an output (the phase, the DEM pointer and
+   the comparator synchroniser) cannot show in this test.
+
+5.2 The logic bench stopped at its own wall limit
+   The first ``signoff sim signoff/tayra.toml logic`` with the
+   self-checking bench stopped at the script's 600 s limit for Icarus, on
+   a machine with a load of about 16 on 8 cores, although the run needs
+   about 21 s of CPU alone. Fix: the limit is 1,800 s and the bench's
+   ``minutes`` 40, guards against a hung simulator only; the bench's own
+   length is set by its clock counts. ``signoff sim`` on 9d7d751 and the
+   CI run of 46cb03c then met the three rows of the logic.
+
+5.3 The first flow configuration over its time
+   The first configuration of the stock ORFS flow for ``tayra_ctrl`` took
+   12.3 minutes, mostly in detailed routing, against the 10 minutes allowed
+   it in CI. Fix: area mapping in synthesis, 35% utilisation with a
+   placement density of 0.50, cell padding of two sites and one, and no
+   timing-driven placement. ``signoff sim`` of the flow bench on 282eb3a
+   then took 5.3 minutes with 96.1 ns of setup and 0.123 ns of hold slack.

@@ -314,7 +314,8 @@ bench `flow`. The global density and 800 µm coverage rules of the minimal DRC d
 apart and not counted, because they judge a whole chip after its fill (14 of them fail on the
 bare block).
 
-The table below gives the figures of `signoff sim signoff/tayra.toml flow` on commit 282eb3a,
+The figures come from the routed layout of the logic, timed on the platform's Liberty files; no
+transistor simulation is involved. The table below gives the figures of `signoff sim signoff/tayra.toml flow` on commit 282eb3a,
 which took 5.3 minutes of wall time and 7.9 minutes of CPU. `make flow` on the same commit with
 an empty `HOME` gave the same figures in 8.4 minutes of wall time, on a machine with a load of
 about 17 on its 8 cores. The CI run of 46cb03c gave the same three figures.
