@@ -9,8 +9,12 @@ and the logic counts both ramps on an 8 MHz clock. The duty
 
     duty = Σ t_ΔVBE / (Σ t_VBE + Σ t_ΔVBE)
 
-summed over the two conversions of a chopped pair, or over the nine pairs of a DEM cycle, is
-proportional to absolute temperature. The four-phase switching scheme follows the published
+summed over the two conversions of a chopped pair gives the pair word, which holds the last pair,
+and summed over the nine pairs of a DEM cycle the DEM word. With matched units both duties are
+proportional to absolute temperature. The reading of the IP is the DEM word (duty_dem). Each pair
+uses one unit as Q1, so the kit's area mismatch moves a pair word from unit to unit, and only a
+complete DEM cycle cancels it. The two-point trim and every reading use duty_dem, and the pair
+word (duty) serves for test. The four-phase switching scheme follows the published
 design (Tan, *Design Methodology and Implementation of Fully Passive RFID SoC with Temperature
 Sensor*, section 3.2.2). Dynamic element matching over the nine bipolar units is added to it.
 
@@ -23,7 +27,7 @@ and pass DRC and LVS with rows of their own, and the whole-sensor rows run on th
 After the review of the drawn core, PC is held by a stronger diode and 1.5 pF together, every
 unit source of the mirrors keeps 0.3 V at the slow corner, and the benches measure where each
 ramp starts against the edge that its count starts from. The ramps still start early, the
-untrimmed spread still has two seeds that stop in the solver, and both stay open. A first cut of
+untrimmed spread still has seeds that stop in the solver, and both stay open. A first cut of
 the real-number model carries the self-checking bench of the logic. Its agreement with the
 transistors and the datasheet come next.
 
@@ -79,12 +83,12 @@ A CI run leaves its figures in `build/signoff/NAME/spec/values.csv`.
 | Least source-to-drain voltage of the unit sources (E2) | tt / slow / fast | 0.434 / 0.348 / 0.548 V | at least 0.3 V | CI run |
 | C1 ramp start against S1 opening, worst of the pair (E3) | tt / slow / fast | 49.1 / 87.1 / 38.9 ns early | 12 ns | CI run, open in `signoff/pending` |
 | C2 ramp start against S2 opening, worst of the pair (E3) | tt / slow / fast | 126.0 / 140.0 / 122.7 ns early | 12 ns | CI run, open in `signoff/pending` |
-| Error after the two-point trim at 0 and 70 °C | 12 points, −20 to 85 °C, 2.2 to 3.6 V, at tt / slow / fast | 0.151 / 0.145 / 0.169 °C | ±2.0 °C | CI run |
-| Error after the two-point trim, schematics of the drawn cells | the same points | 0.143 / 0.127 / 0.154 °C | ±2.0 °C | `make trim-schematic` on 34d86b9; at fast over 11 of 12 points, as one stops at every step cap (design failures, 4.10) |
+| Error after the two-point trim at 0 and 70 °C | 12 points, −20 to 85 °C, 2.2 to 3.6 V, at tt / slow / fast, without mismatch, where the pair and DEM duties are equal | 0.151 / 0.145 / 0.169 °C | ±2.0 °C | CI run |
+| Error after the two-point trim, schematics of the drawn cells | the same points, without mismatch, where the pair and DEM duties are equal | 0.143 / 0.127 / 0.154 °C | ±2.0 °C | `make trim-schematic` on 34d86b9; at fast over 11 of 12 points, as one stops at every step cap (design failures, 4.10) |
 | Untrimmed reading, σ over seeds | tt, 3.0 V, 27 °C, one DEM cycle | no figure: 9 of 20 seeds stop; σ 0.553 °C over the 11 that ran | 1.0 °C | CI run, open (design failures, 1.18 and 3.6) |
-| Supply sensitivity | tt / slow / fast, 27 °C, 2.2 / 3.0 / 3.6 V | 0.091 / 0.106 / 0.095 °C/V | 0.5 °C/V | CI run |
+| Supply sensitivity | tt / slow / fast, 27 °C, 2.2 / 3.0 / 3.6 V, without mismatch, where the pair and DEM duties are equal | 0.091 / 0.106 / 0.095 °C/V | 0.5 °C/V | CI run |
 | Reading at 2.1 V against 2.2 V (F9) | slow, −20 °C | 0.004 °C | 0.5 °C | CI run |
-| Reading shift under 40 kHz square ripple of ±50 mV (stretch) | tt / slow / fast | 0.074 / 0.008 / 0.183 °C | 1 °C | CI run |
+| Reading shift under 40 kHz square ripple of ±50 mV (stretch) | tt / slow / fast, at one phase of the ripple (the square starts with the rail ramp); other phases give other shifts | 0.074 / 0.008 / 0.183 °C | 1 °C | CI run |
 | VDDA current over a pair | tt, 3.0 V, 27 °C | 1.93 µA | 3 µA | CI run |
 | VDDA current over a pair, own row at every corner | tt / slow / fast | 1.93 / 1.44 / 2.64 µA | 3 µA | CI run |
 | Bias settling, worst of four cases | tt / slow / fast, −20 / 85 °C | 26.8 / 17.4, 31.2 / 24.0, 21.3 / 17.1 µs | 50 µs | CI run |
